@@ -1,0 +1,42 @@
+PYTHON   ?= python3
+IVERILOG ?= iverilog
+VVP      ?= vvp
+SIGNOFF  ?= signoff
+BUILD    := build
+
+SEQ_SOURCES := rtl/medhold_seq_cosim.sv rtl/medhold_seq.sv
+
+.PHONY: all seq setup test run signoff noise clean
+
+all: seq
+
+seq: $(BUILD)/seq/medhold_seq_cosim.vvp
+
+# the wrapper goes first so that its timescale also covers medhold_seq
+$(BUILD)/seq/medhold_seq_cosim.vvp: $(SEQ_SOURCES)
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -Wall -Wno-timescale -s medhold_seq_cosim -o $@ $(SEQ_SOURCES)
+
+$(BUILD)/seq/medhold_seq_check.vvp: tests/seq/medhold_seq_check.sv rtl/medhold_seq.sv
+	@mkdir -p $(@D)
+	$(IVERILOG) -g2012 -Wall -Wno-timescale -o $@ $^
+
+setup:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+
+test: setup $(BUILD)/seq/medhold_seq_check.vvp
+	$(PYTHON) -m pytest -q tests
+	$(VVP) -n $(BUILD)/seq/medhold_seq_check.vvp
+	yosys -q -p 'read_slang rtl/medhold_seq.sv; synth -top medhold_seq; check -assert'
+
+run: setup seq
+	$(SIGNOFF) sim signoff/medhold.toml func --corner tt
+
+signoff: setup seq
+	$(SIGNOFF) run signoff/medhold.toml
+
+noise: setup seq
+	$(SIGNOFF) sim signoff/noise.toml noise --corner tt
+
+clean:
+	rm -rf $(BUILD)

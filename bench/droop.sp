@@ -1,0 +1,35 @@
+medhold droop holding 700 mV in tester mode
+
+.include bench/stimulus.inc
+.include cells/medhold.spice
+
+* the held node moves by microvolts over the window
+.options reltol=1e-5 vntol=1e-8 abstol=1e-14
+
+vsup vdd 0 pwl(0 0 2u {vdd})
+vrst rst_n_source 0 pwl(0 0 3u 0 3.005u {vdd})
+rrst rst_n_source rst_n 1k
+iib vdd ibias dc 2u
+
+bshaper vsh 0 v = 0.5 + 0.7*crrc4(time-10u)
+rsh vsh vin 1k
+
+xdut vdd 0 vin vout ibias gate reset pk stop medhold
+cadc vout 0 1p
+xlogic vdd 0 rst_n pk stop gate reset hold medhold_logic test=1 count=1500
+
+.control
+save vout hold
+tran 2n 122u 0 20n
+meas tran hold_min min v(hold) from=15u to=122u
+meas tran v_start find v(vout) at=20u
+meas tran v_end find v(vout) at=120u
+if hold_min > 1.0
+  let droop_uv_us = abs(v_end - v_start)/100
+  let droop_signed_uv_us = (v_end - v_start)/100
+  print droop_uv_us droop_signed_uv_us
+else
+  echo droop: hold fell inside the window
+end
+.endc
+.end

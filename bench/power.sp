@@ -1,0 +1,41 @@
+medhold supply power while tracking and while holding
+
+.include bench/stimulus.inc
+.include cells/medhold.spice
+
+vsup vdd 0 pwl(0 0 2u {vdd})
+vrst rst_n_source 0 pwl(0 0 3u 0 3.005u {vdd})
+rrst rst_n_source rst_n 1k
+
+* the channel's own supply, bias source included
+vmeter vdd vdd_channel 0
+iib vdd_channel ibias dc 2u
+
+bshaper vsh 0 v = 0.5 + 0.3*crrc4(time-15u)
+rsh vsh vin 1k
+
+xdut vdd_channel 0 vin vout ibias gate reset pk stop medhold
+cadc vout 0 1p
+xlogic vdd 0 rst_n pk stop gate reset hold medhold_logic
+
+.control
+save vdd i(vmeter) hold
+tran 2n 28u 0 20n
+let supply = v(vdd)*i(vmeter)
+meas tran power_track avg supply from=9u to=14.5u
+meas tran power_hold avg supply from=18.5u to=27u
+meas tran hold_low max v(hold) from=9u to=14.5u
+meas tran hold_high min v(hold) from=18.5u to=27u
+if hold_low < 0.5 & hold_high > 1.0
+  let power_track_uw = power_track*1e6
+  let power_hold_uw = power_hold*1e6
+  let power_uw = power_track_uw
+  if power_hold_uw > power_uw
+    let power_uw = power_hold_uw
+  end
+  print power_track_uw power_hold_uw power_uw
+else
+  echo power: the sequencer was not tracking and then holding in the windows
+end
+.endc
+.end

@@ -1,0 +1,99 @@
+.subckt medhold_cmp vdd vss x ibc rise stop
+
+* bias diode and nmos reference, 0.2 ua units
+xpd0 ibc ibc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xpd1 ibc ibc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xpd2 ibc ibc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xpd3 ibc ibc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xpd4 ibc ibc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xpn0 nbias ibc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xpn1 nbias ibc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xpn2 nbias ibc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xpn3 nbias ibc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xpn4 nbias ibc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnd0 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnd1 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnd2 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnd3 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnd4 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* replica current, 0.2 ua over 10:1 into 20 na units
+xpr0 nrep ibc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnr0 nrep nrep vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnr1 nrep nrep vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnr2 nrep nrep vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnr3 nrep nrep vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnr4 nrep nrep vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnr5 nrep nrep vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnr6 nrep nrep vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnr7 nrep nrep vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnr8 nrep nrep vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnr9 nrep nrep vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* rise reference: two m1 units at 5x the resting density
+xrr1 vrise vrise vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.25 as=0.12 ad=0.12 ps=0.8 pd=0.8
+xrr2 vrise vrise vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.25 as=0.12 ad=0.12 ps=0.8 pd=0.8
+xrs vrise nrep vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* stop reference: four m1 units at a quarter of the resting density
+* the sink is ten reference units in series, so it carries a tenth of 20 na
+xsr1 vstop vstop vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.25 as=0.12 ad=0.12 ps=0.8 pd=0.8
+xsr2 vstop vstop vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.25 as=0.12 ad=0.12 ps=0.8 pd=0.8
+xsr3 vstop vstop vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.25 as=0.12 ad=0.12 ps=0.8 pd=0.8
+xsr4 vstop vstop vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.25 as=0.12 ad=0.12 ps=0.8 pd=0.8
+xss0 vstop nrep ss0 vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xss1 ss0 nrep ss1 vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xss2 ss1 nrep ss2 vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xss3 ss2 nrep ss3 vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xss4 ss3 nrep ss4 vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xss5 ss4 nrep ss5 vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xss6 ss5 nrep ss6 vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xss7 ss6 nrep ss7 vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xss8 ss7 nrep ss8 vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xss9 ss8 nrep vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* comparators, output high when the second input is above the first
+xcr vdd vss x vrise nbias rise medhold_cmp_stage
+xcs vdd vss vstop x nbias stop medhold_cmp_stage
+
+* estimated wire loads
+cwx x vss 1f
+cwr vrise vss 1f
+cws vstop vss 1f
+cwn nbias vss 1f
+
+.ends
+
+.subckt medhold_cmp_stage vdd vss ina inb nbias out
+
+* input pair, 1 ua tail
+* small lvt devices keep the load on x near 2 ff
+xna oa ina tail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnb ob inb tail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* lvt load keeps oa above the tail when x sits 0.4 v below vdd
+xpa oa oa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xpb ob oa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xnt0 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnt1 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnt2 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnt3 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnt4 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* second stage, 0.2 ua
+xpc o2 ob vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xnc o2 nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* output inverters
+xpi1 o3 o2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
+xni1 o3 o2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xpi2 out o3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
+xni2 out o3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+
+* estimated wire loads
+cwa oa vss 0.5f
+cwb ob vss 0.5f
+cwt tail vss 0.5f
+cw2 o2 vss 0.5f
+cw3 o3 vss 0.5f
+
+.ends

@@ -1,0 +1,121 @@
+.subckt medhold_gate vdd vss vin vfb trk x ibg
+
+* input selector: vsel follows vin while trk is high, sits at vss while it is low
+* 1/0.15 and 2/0.15 pass devices: 3 kohm into 0.2 pf of pair gates is a 0.6 ns lag
+xtn vin trk vsel vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xtp vin trkb vsel vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xtz vsel trkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* small inverter for trkb, it drives three gates
+xin trkb trk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xip trkb trk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
+
+* bias: medhold_bias sinks 2 ua from this pmos diode
+* 2/2 units: vov 0.25 v keeps the tail ratio accurate and leaves 0.5 v for the tail's vsd
+xpb0 ibg ibg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* tail, thirteen units for 26 ua, steered between the pairs
+* a pair at 13 ua per device gives about 200 us; the pairs sit in moderate inversion
+xpt00 sp ibg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xpt01 sp ibg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xpt02 sp ibg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xpt03 sp ibg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xpt04 sp ibg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xpt05 sp ibg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xpt06 sp ibg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xpt07 sp ibg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xpt08 sp ibg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xpt09 sp ibg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xpt10 sp ibg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xpt11 sp ibg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xpt12 sp ibg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* steering reference: one unit (2 ua) into a long nmos diode, vref about 0.95 v at tt
+xpr0 vref ibg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xnr0 vref vref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 as=0.15 ad=0.15 ps=1.58 pd=1.58
+
+* pmos pair, lvt: 170/0.5 for the most gm per ua that the input's 1 kohm allows;
+* l = 0.5, as at 0.35 the drain conductance took half the signal at d1
+xpa da vsel sp vdd sky130_fd_pr__pfet_01v8_lvt w=170 l=0.5 as=49.3 ad=49.3 ps=340.6 pd=340.6
+xpb d1 vfb sp vdd sky130_fd_pr__pfet_01v8_lvt w=170 l=0.5 as=49.3 ad=49.3 ps=340.6 pd=340.6
+
+* steering device: twice a pair device, so half the tail moves when vsel = vfb = vref
+xps ns vref sp vdd sky130_fd_pr__pfet_01v8_lvt w=340 l=0.5 as=98.6 ad=98.6 ps=680.6 pd=680.6
+
+* steered current into the nmos tail at 3:2, 4/1 units: the nmos pair has more gm per ua,
+* so 17 ua there matches the pmos pair's gm at 26 ua
+xnt0 ns ns vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xnt1 ns ns vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xnt2 ns ns vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xnt3 sn ns vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xnt4 sn ns vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+
+* nmos pair, lvt: 40/0.5 keeps 9 ua near weak inversion
+xna d2 vsel sn vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 as=11.6 ad=11.6 ps=80.6 pd=80.6
+xnb pb vfb sn vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 as=11.6 ad=11.6 ps=80.6 pd=80.6
+
+* nmos pair's difference at d2: ina pulled, inb pushed back by a 1:1 pmos mirror,
+* plus a standing 6 ua (i0) pulled by twelve nmos copies of one long pmos unit's current,
+* so d2 and d1 stay low-impedance at rest
+* lvt 8/2: low vsg keeps the pair's drains 0.2 v above sn at 1.2 v in; both drains sit
+* one vsg below vdd, so the copy is exact
+xmb0 pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.6 pd=16.6
+xmb1 d2 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.6 pd=16.6
+* i0 reference: one 1/4 pmos unit (0.5 ua) into a 1/4 nmos diode
+xpi vi ibg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xni vi vi vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnk00 d2 vi vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnk01 d2 vi vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnk02 d2 vi vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnk03 d2 vi vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnk04 d2 vi vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnk05 d2 vi vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnk06 d2 vi vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnk07 d2 vi vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnk08 d2 vi vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnk09 d2 vi vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnk10 d2 vi vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnk11 d2 vi vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmd0 d2 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.6 pd=16.6
+
+* d2 copied 1:1 into d1
+xmd1 d1 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.6 pd=16.6
+
+* pmos pair's difference at d1: ipb pushed, ipa pulled by a 1:1 nmos mirror
+* lvt 8/1: the pair's drains sit 0.45 v below sp at 0.5 v in, where a standard diode left 0.2 v
+xfa0 da da vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 as=2.32 ad=2.32 ps=16.6 pd=16.6
+xfa1 d1 da vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 as=2.32 ad=2.32 ps=16.6 pd=16.6
+
+* d1 = i0 + ipb - ipa + ina - inb, rectified; mirrored 1:1 through a low-voltage cascode into x
+* lvt 4/1: at rest (i0, 6 ua) the same current density as da (13 ua), so both pair drains
+* sit at one voltage; the 4/0.5 cascodes on vref hold both mirror drains at one voltage
+xo10 c0 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xo11 d1 vref c0 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xo12 c1 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xc1 x vref c1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+
+* i0 returned to x by twelve long pmos units like the one that sets it, so the sink into x
+* is the pairs' difference alone; 1/4 units keep x's conductance far below m1's 0.5 us at rest
+xpx00 x ibg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xpx01 x ibg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xpx02 x ibg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xpx03 x ibg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xpx04 x ibg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xpx05 x ibg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xpx06 x ibg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xpx07 x ibg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xpx08 x ibg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xpx09 x ibg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xpx10 x ibg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xpx11 x ibg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* estimated wire loads
+cwsel vsel vss 5f
+cwsp sp vss 3f
+cwsn sn vss 3f
+cwd1 d1 vss 3f
+cwd2 d2 vss 3f
+cwpb pb vss 2f
+cwda da vss 2f
+cwx x vss 1f
+
+.ends

@@ -1,0 +1,53 @@
+.subckt medhold_mirror vdd vss x hold ka rsth ibk
+
+* diode m1, ten units
+* 0.8/0.25 units keep x above 0.45 v at 15 ua (ss, 1.62 v, -40 c) and add 6 ff to x at rest
+xm1a x x vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.25 as=0.12 ad=0.12 ps=0.8 pd=0.8
+xm1b x x vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.25 as=0.12 ad=0.12 ps=0.8 pd=0.8
+xm1c x x vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.25 as=0.12 ad=0.12 ps=0.8 pd=0.8
+xm1d x x vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.25 as=0.12 ad=0.12 ps=0.8 pd=0.8
+xm1e x x vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.25 as=0.12 ad=0.12 ps=0.8 pd=0.8
+xm1f x x vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.25 as=0.12 ad=0.12 ps=0.8 pd=0.8
+xm1g x x vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.25 as=0.12 ad=0.12 ps=0.8 pd=0.8
+xm1h x x vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.25 as=0.12 ad=0.12 ps=0.8 pd=0.8
+xm1i x x vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.25 as=0.12 ad=0.12 ps=0.8 pd=0.8
+xm1j x x vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.25 as=0.12 ad=0.12 ps=0.8 pd=0.8
+
+* output m2, one unit
+* standard vt: an lvt unit leaks 0.1 na into hold at ff, 85 c
+xm2 hold x vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.25 as=0.23 ad=0.23 ps=2.18 pd=2.18
+
+* pull-up of x in hold
+xpu x ka vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+
+* keep-alive sink, 20 na reference over 10:1
+xnkd0 ibk ibk vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnkd1 ibk ibk vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnkd2 ibk ibk vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnkd3 ibk ibk vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnkd4 ibk ibk vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnkd5 ibk ibk vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnkd6 ibk ibk vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnkd7 ibk ibk vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnkd8 ibk ibk vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnkd9 ibk ibk vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnk kmid ibk vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* keep-alive switch, middle node lifted when off
+* lifting kmid to vdd leaves the switch at vgs = -vhold, far below its leakage knee
+xka hold ka kmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xkl kmid ka vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+
+* reset switch stack, middle node lifted when off
+xr1 hold rsth rmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xr2 rmid rsth vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xrl rmid rsth vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+
+* estimated wire loads
+cwx x vss 2f
+cwh hold vss 4f
+cwk ibk vss 2f
+cwm kmid vss 0.5f
+cwr rmid vss 0.5f
+
+.ends
