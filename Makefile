@@ -8,7 +8,7 @@ SEQ_SOURCES := rtl/medhold_seq_cosim.sv rtl/medhold_seq.sv
 
 .PHONY: all seq setup test run signoff noise clean
 
-all: seq
+all: seq $(BUILD)/noise/noise.pwl
 
 seq: $(BUILD)/seq/medhold_seq_cosim.vvp
 
@@ -20,6 +20,10 @@ $(BUILD)/seq/medhold_seq_cosim.vvp: $(SEQ_SOURCES)
 $(BUILD)/seq/medhold_seq_check.vvp: tests/seq/medhold_seq_check.sv rtl/medhold_seq.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -Wno-timescale -o $@ $^
+
+$(BUILD)/noise/noise.pwl: bench/noise_pwl.py
+	@mkdir -p $(@D)
+	$(PYTHON) bench/noise_pwl.py --seed 1 --rms-mv 0.3 --peaking-us 2 $@
 
 setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
@@ -35,8 +39,9 @@ run: setup seq
 signoff: setup seq
 	$(SIGNOFF) run signoff/medhold.toml
 
-noise: setup seq
-	$(SIGNOFF) sim signoff/noise.toml noise --corner tt
+noise: setup seq $(BUILD)/noise/noise.pwl
+	$(SIGNOFF) sim signoff/medhold.toml noise --corner tt
+	$(SIGNOFF) sim signoff/medhold.toml noise_ac --corner tt
 
 clean:
 	rm -rf $(BUILD)

@@ -18,6 +18,7 @@ crise rise 0 2f
 cstop stop 0 2f
 
 .control
+set num_threads=1
 save x rise stop i(vhold)
 dc isx 0 200n 0.05n
 meas dc x_rest find v(x) when i(vhold)=0

@@ -19,14 +19,15 @@ cadc vout 0 1p
 xlogic vdd 0 rst_n pk stop gate reset hold medhold_logic test=1 count=1500
 
 .control
+set num_threads=1
 save vout hold
 tran 2n 122u 0 20n
 meas tran hold_min min v(hold) from=15u to=122u
 meas tran v_start find v(vout) at=20u
 meas tran v_end find v(vout) at=120u
 if hold_min > 1.0
-  let droop_uv_us = abs(v_end - v_start)/100
-  let droop_signed_uv_us = (v_end - v_start)/100
+  let droop_uv_us = abs(v_end - v_start)*1e6/100
+  let droop_signed_uv_us = (v_end - v_start)*1e6/100
   print droop_uv_us droop_signed_uv_us
 else
   echo droop: hold fell inside the window

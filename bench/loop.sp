@@ -34,6 +34,7 @@ vka2 ka2 0 {vdd}
 vrst2 rsth2 0 0
 
 .control
+set num_threads=1
 let pm_worst = 1000
 let missed = 0
 foreach level 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2

@@ -19,6 +19,7 @@ cadc vout 0 1p
 xlogic vdd 0 rst_n pk stop gate reset hold medhold_logic
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save vin vout hold

@@ -26,6 +26,7 @@ xpk_ref_load pk_ref 0 0 vdd vdd pk_ref_buffered sky130_fd_sc_hd__buf_1
 xstop_ref_load stop_ref 0 0 vdd vdd stop_ref_buffered sky130_fd_sc_hd__buf_1
 
 .control
+set num_threads=1
 save vout vout_ref hold
 tran 2n 22u 0 20n
 meas tran hold_rise when v(hold)=0.8 rise=1

@@ -163,6 +163,8 @@ def label(amplitude):
 def report_func(table, pulses):
     records = events(table, pulses)
     for number, record in enumerate(records, 1):
+        print(f"peak_mv_{number} = {record['peak'] * 1e3:.4f}")
+        print(f"held_mv_{number} = {record['held'] * 1e3:.4f}")
         print(f"err_mv_{number} = {record['pedestal'] * 1e3:.4f}")
     print(f"held_err_mv = {worst([record['pedestal'] for record in records]) * 1e3:.4f}")
 

@@ -19,6 +19,7 @@ cadc vout 0 1p
 xlogic vdd 0 rst_n pk stop gate reset hold medhold_logic
 
 .control
+set num_threads=1
 save vdd i(vmeter) hold
 tran 2n 28u 0 20n
 let supply = v(vdd)*i(vmeter)

@@ -29,17 +29,23 @@ xpt10 sp ibg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=
 xpt11 sp ibg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xpt12 sp ibg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
-* steering reference: one unit (2 ua) into a long nmos diode, vref about 0.95 v at tt
+* cascode reference: one unit (2 ua) into a long nmos diode, vref about 0.95 v at tt
 xpr0 vref ibg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xnr0 vref vref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 as=0.15 ad=0.15 ps=1.58 pd=1.58
+
+* steering reference, one standard-vt pmos drop below vdd: it follows the pmos pair's own
+* headroom, so the tail moves before its source runs out at 1.62 v, slow and cold
+* 26/0.5 at 2 ua is the pair's density; vsteer is about 1.05 v at tt and 0.7 v at ss_cold
+xsd vsteer vsteer vdd vdd sky130_fd_pr__pfet_01v8 w=26 l=0.5 as=7.54 ad=7.54 ps=52.6 pd=52.6
+xsn vsteer vref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 as=0.15 ad=0.15 ps=1.58 pd=1.58
 
 * pmos pair, lvt: 170/0.5 for the most gm per ua that the input's 1 kohm allows;
 * l = 0.5, as at 0.35 the drain conductance took half the signal at d1
 xpa da vsel sp vdd sky130_fd_pr__pfet_01v8_lvt w=170 l=0.5 as=49.3 ad=49.3 ps=340.6 pd=340.6
 xpb d1 vfb sp vdd sky130_fd_pr__pfet_01v8_lvt w=170 l=0.5 as=49.3 ad=49.3 ps=340.6 pd=340.6
 
-* steering device: twice a pair device, so half the tail moves when vsel = vfb = vref
-xps ns vref sp vdd sky130_fd_pr__pfet_01v8_lvt w=340 l=0.5 as=98.6 ad=98.6 ps=680.6 pd=680.6
+* steering device: twice a pair device, so half the tail moves when vsel = vfb = vsteer
+xps ns vsteer sp vdd sky130_fd_pr__pfet_01v8_lvt w=340 l=0.5 as=98.6 ad=98.6 ps=680.6 pd=680.6
 
 * steered current into the nmos tail at 3:2, 4/1 units: the nmos pair has more gm per ua,
 * so 17 ua there matches the pmos pair's gm at 26 ua
@@ -110,6 +116,7 @@ xpx11 x ibg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2
 
 * estimated wire loads
 cwsel vsel vss 5f
+cwst vsteer vss 2f
 cwsp sp vss 3f
 cwsn sn vss 3f
 cwd1 d1 vss 3f

@@ -20,7 +20,10 @@ xarm1 vdd vss reset armb arm medhold_latch_nor2
 xarm2 vdd vss armsetg arm armb medhold_latch_nor2
 
 * peak latch, set by stop while armed
-xpks vdd vss stopb armb reset pkset medhold_latch_nor3
+* arm reaches the set gate 25 ns late: when rise arms it just as stop falls, stop is low by then
+xad1 vdd vss armb armd1 medhold_latch_invlong
+xad2 vdd vss armd1 armdb medhold_latch_invlong
+xpks vdd vss stopb armdb reset pkset medhold_latch_nor3
 xpk1 vdd vss reset pkb pkq medhold_latch_nor2
 xpk2 vdd vss pkset pkq pkb medhold_latch_nor2
 
@@ -36,6 +39,8 @@ cw2 armb vss 0.5f
 cw3 pkq vss 0.5f
 cw4 pkb vss 0.5f
 cw5 window vss 0.5f
+cw6 armd1 vss 0.5f
+cw7 armdb vss 0.5f
 
 .ends
 
@@ -53,6 +58,11 @@ xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=
 .subckt medhold_latch_invslow vdd vss a y
 xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42
+.ends
+
+.subckt medhold_latch_invlong vdd vss a y
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 as=0.12 ad=0.12 ps=1.42 pd=1.42
 .ends
 
 .subckt medhold_latch_nand2 vdd vss a b y

@@ -20,7 +20,7 @@ The plan was reviewed before any circuit was drawn, by reading and hand calculat
    * - R2
      - A 30 uA gate cannot give the single-pair Gm and also sink the 15 uA that a 700 mV rise needs at ss_cold (k x Ch x 0.65 V/us). The pedestal integrates to -9 to -11 mV.
      - fails pedestal, inl
-     - Gate tail 18 uA, gate about 36 uA in all, buffer 22 uA or less, analog total near 70 uA.
+     - Gate tail 18 uA, gate about 36 uA in all, buffer 22 uA or less, analog total near 70 uA. The first cut's pairs run in moderate inversion (gm/Id near 18), so its tail is 26 uA, steered 3:2 into the NMOS pair, and the gate draws about 55 uA. The power row still holds at tt.
      - gate bench (Imax at ss_cold), sweep (rows pedestal, inl), power (row power)
    * - R3
      - Baseline noise of 0.2 to 0.5 mV rms crosses a falling-slope trigger of Ik/(2 Ch) thousands of times a second, and no noiseless transient shows it.
@@ -66,9 +66,9 @@ The plan was reviewed before any circuit was drawn, by reading and hand calculat
      - A pulse that peaks just before reset falls leaves the mirror current between a quarter and five times rest at that moment. Rise is low and stop is not yet high, so nothing arms the latch and the stop that follows is ignored. vout stays near the peak and falls at Ik/Ch, and every smaller pulse is lost for up to 700 us.
      - channel blind for hundreds of microseconds
      - The channel brings stop out to the sequencer, which synchronises it and returns from TRACK to CLEAR when stop stays high for 100 clocks without pk.
-     - func bench (pulse p5 starts 2.2 us before a settle ends, and the 100 mV pulse p6 after it must be held), Icarus check and cosim bench (stop time-out)
+     - func bench (p5 starts 2.1 us and p8 2.0 us before a settle ends, so that p8 peaks as reset falls, and the 100 mV pulses p6 and p9 after them must be held), Icarus check and cosim bench (stop time-out)
    * - R12
      - After baseline noise leaves vout a millivolt above vin, the mirror is off and stop is high when a pulse arrives. x falls through the stop and rise thresholds within about 35 ns. If stop releases later than rise asserts, the latch arms and sets at once and holds a few millivolts.
      - wrong held value
-     - Rise sets the arm flag only while stop is low.
-     - func bench (pulse p7 arrives while vout sits 3 mV above vin after a fast baseline drop)
+     - Rise sets the arm flag only while stop is low, and the armed flag reaches the set gate about 25 ns late, so that a stop still falling as rise arms cannot set the latch.
+     - func bench (pulse p7 arrives while vout sits 3 mV above vin after a fast baseline drop), every corner

@@ -1,0 +1,92 @@
+medhold holds and peak flags from baseline noise, 200 us of TRACK from power-up
+
+.include bench/stimulus.inc
+.include cells/medhold.spice
+
+vsup vdd 0 pwl(0 0 2u {vdd})
+vrst rst_n_source 0 pwl(0 0 3u 0 3.005u {vdd})
+rrst rst_n_source rst_n 1k
+iib vdd ibias dc 2u
+
+* shaper baseline and its seeded noise, behind its 1 kohm output
+* ngspice stops on a missing noise file but reads an empty or cut one as a flat line,
+* so the applied noise is checked before any count is printed
+anoise %v([noise]) shaper_noise
+.model shaper_noise filesource(file="$ROOT/build/noise/noise.pwl" amploffset=[0] amplscale=[1]
++ timeoffset=0 timescale=1 timerelative=false amplstep=false)
+bshaper vsh 0 v = 0.5 + v(noise)
+rsh vsh vin 1k
+
+xdut vdd 0 vin vout ibias gate reset pk stop medhold
+cadc vout 0 1p
+xlogic vdd 0 rst_n pk stop gate reset hold medhold_logic
+
+.csparam half = {vdd/2}
+.csparam noise_nominal = 0.3m
+
+.control
+set num_threads=1
+save v(vsh) v(hold) v(pk) v(reset) v(stop) v(xdut.rise)
+tran 2n 212u 0 20n
+
+* start of TRACK after the power-up reset
+let t_track = -1
+meas tran t_track when v(reset)=$&half fall=1
+if t_track < 5u | t_track > 10u
+  echo Error: noise: no TRACK between 5 and 10 us
+  quit 1
+end
+let t_end = t_track + 200u
+
+* applied noise, in four windows
+let applied = v(vsh) - 0.5
+let bad_windows = 0
+let window = 0
+while window < 4
+  let window_start = t_track + window*50u
+  let window_stop = window_start + 50u
+  let window_rms = -1
+  meas tran window_rms rms applied from=$&window_start to=$&window_stop
+  if window_rms < 0.5*noise_nominal | window_rms > 1.5*noise_nominal
+    let bad_windows = bad_windows + 1
+  end
+  let window = window + 1
+end
+let noise_rms = -1
+meas tran noise_rms rms applied from=$&t_track to=$&t_end
+if noise_rms <= 0
+  echo Error: noise: no rms of the applied noise
+  quit 1
+end
+let noise_rms_mv = noise_rms*1e3
+echo noise_rms_mv = $&noise_rms_mv
+if bad_windows > 0
+  echo Error: noise: the applied noise is off its 0.3 mV rms in $&bad_windows of 4 windows
+  quit 1
+end
+
+* rising edges of hold, pk, reset and the comparator outputs
+let points = length(time)
+let inside = (time gt t_track) and (time lt t_end)
+let hold_high = v(hold) gt half
+let pk_high = v(pk) gt half
+let reset_high = v(reset) gt half
+let stop_high = v(stop) gt half
+let rise_high = v(xdut.rise) gt half
+let hold_rises = (hold_high[1,points - 1] gt hold_high[0,points - 2]) and inside[1,points - 1]
+let pk_rises = (pk_high[1,points - 1] gt pk_high[0,points - 2]) and inside[1,points - 1]
+let reset_rises = (reset_high[1,points - 1] gt reset_high[0,points - 2]) and inside[1,points - 1]
+let stop_rises = (stop_high[1,points - 1] gt stop_high[0,points - 2]) and inside[1,points - 1]
+let rise_rises = (rise_high[1,points - 1] gt rise_high[0,points - 2]) and inside[1,points - 1]
+let holds = floor(mean(hold_rises)*(points - 1) + 0.5)
+let pk_edges = floor(mean(pk_rises)*(points - 1) + 0.5)
+let resets = floor(mean(reset_rises)*(points - 1) + 0.5)
+let stop_edges = floor(mean(stop_rises)*(points - 1) + 0.5)
+let rise_edges = floor(mean(rise_rises)*(points - 1) + 0.5)
+echo holds = $&holds
+echo pk_edges = $&pk_edges
+echo resets = $&resets
+echo stop_edges = $&stop_edges
+echo rise_edges = $&rise_edges
+.endc
+.end

@@ -1,0 +1,162 @@
+Baseline noise
+==============
+
+The channel sees the shaper's noise on its 0.5 V baseline for as long as it tracks. A falling slope of 0.75 Ik/Ch is enough to raise stop, and shaper noise reaches it often. For that reason the latch is armed only by rise, which needs the mirror current to exceed about five times its resting value (the hold node rising at about 4 Ik/Ch). A hold therefore needs noise that first rises fast enough to arm the latch and then falls fast enough to raise stop. Two testbenches cover this. The noise bench runs the whole channel on a noisy baseline and counts holds, and the noise_ac bench gives the channel's own noise from .noise.
+
+Both are run at tt, on the schematic, by::
+
+   make noise
+
+which builds ``build/noise/noise.pwl`` and then runs::
+
+   signoff sim signoff/medhold.toml noise --corner tt
+   signoff sim signoff/medhold.toml noise_ac --corner tt
+
+The runs are kept in ``build/signoff/medhold.sim.noise/spec/noise/tt`` and ``build/signoff/medhold.sim.noise_ac/spec/noise_ac/tt`` (run.sp and run.log). Neither bench has a row in signoff/medhold.toml, so ``signoff run`` does not run them and their figures are recorded here.
+
+Shaper noise
+------------
+
+``bench/noise_pwl.py`` makes the noise waveform. It filters white Gaussian noise from a fixed seed with the impulse response of a CR-RC^4 network whose time constant is tp/4 (0.5 us for tp = 2 us), the network whose pulse is the stimulus pulse ``crrc4``. The result is scaled to exactly 0.3 mV rms over the record and written as time and value pairs every 20 ns from 0 to 260 us. The filter starts before time zero, so the record has no start-up transient. The power spectrum peaks at 1/(pi tp), 159 kHz. The make rule uses seed 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Option
+     - Default
+     - Meaning
+   * - ``--seed``
+     - 1
+     - seed of the white noise
+   * - ``--rms-mv``
+     - 0.3
+     - rms of the record, in mV
+   * - ``--peaking-us``
+     - 2
+     - peaking time tp of the shaper, in us
+   * - ``--step-ns``
+     - 20
+     - time between points, in ns
+   * - ``--length-us``
+     - 260
+     - length of the record, in us
+
+The script exits non-zero on any argument that it cannot use. ``tests/test_noise_pwl.py`` checks the rms, the position of the spectral peak (a factor of 2 in tp fails), that one seed always gives the same file, and that garbled arguments fail.
+
+Transient testbench
+-------------------
+
+``bench/noise.sp`` starts the channel and its sequencer (normal mode, 10 MHz clock) from the supply ramp and rst_n, as the function bench does. The shaper is a behavioural source at 0.5 V plus the noise file, read by an XSPICE filesource from ``$ROOT/build/noise/noise.pwl``, behind 1 kohm. vout carries 1 pF. TRACK starts when reset first falls, near 7 us, and rising edges are counted over the 200 us that follow.
+
+ngspice stops when the noise file is missing, but reads an empty or truncated file as a flat line. The deck therefore measures the applied noise (the shaper source less 0.5 V) in four 50 us windows and prints an error, and no count, when any window is outside 0.15 to 0.45 mV rms. It also fails when TRACK does not start between 5 and 10 us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - noise_rms_mv
+     - rms of the applied noise over the 200 us
+   * - holds
+     - rising edges of the sequencer's hold
+   * - pk_edges
+     - rising edges of pk, including any that the sequencer discards in the first 20 clocks of TRACK
+   * - resets
+     - rising edges of reset (a hold, a discarded pk or a stop time-out)
+   * - stop_edges
+     - rising edges of the comparator's stop
+   * - rise_edges
+     - rising edges of the comparator's rise
+
+Small-signal testbench
+----------------------
+
+``bench/noise_ac.sp`` holds gate and reset high from sources through 1 kohm, as in SETTLE. The analog path is then exactly as in TRACK, while the peak latch is held clear, so the operating point cannot leave it set. vin is 0.5 V through 1 kohm, and that resistor is made noiseless so that every figure is the channel's own noise. The deck checks that vout is within 20 mV of vin, pk is low and ka is high, and then runs ``noise v(vout) vsh dec 20 1k 100meg`` with ``.options sparse``, because KLU breaks .noise. No clock runs in this bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - vout_offset_mv
+     - vout less vin at the operating point
+   * - in_noise_uv
+     - input-referred noise weighted by the shaper's noise shape x^2/(1+x^2)^5, x = 2 pi f tp/4, normalised to 1 at its peak (a noise bandwidth of 239 kHz), integrated from 1 kHz to 100 MHz
+   * - in_band_uv
+     - input-referred noise, plain integral from 10 kHz to 10 MHz
+   * - in_density_nv
+     - input-referred density at 159.2 kHz, in nV/sqrt(Hz)
+   * - out_noise_uv, out_noise_1m_uv
+     - noise at vout from 10 kHz to 10 MHz, and from 10 kHz to 1 MHz
+   * - out_total_uv
+     - noise at vout from 1 kHz to 100 MHz
+   * - x_noise_mv, x_noise_1m_mv
+     - noise at the mirror gate x, the comparator's input, from 10 kHz to 10 MHz and from 10 kHz to 1 MHz
+
+Results
+-------
+
+All figures are from the schematic at tt (1.8 V, 27 C).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Run
+   * - noise_rms_mv
+     - 0.305
+     - noise, tt
+   * - holds
+     - 0
+     - noise, tt
+   * - pk_edges
+     - 0
+     - noise, tt
+   * - resets
+     - 0
+     - noise, tt
+   * - stop_edges
+     - 27
+     - noise, tt
+   * - rise_edges
+     - 0
+     - noise, tt
+   * - vout_offset_mv
+     - 0.25
+     - noise_ac, tt
+   * - in_noise_uv
+     - 24.1
+     - noise_ac, tt
+   * - in_band_uv
+     - 3010
+     - noise_ac, tt
+   * - in_density_nv
+     - 48.5
+     - noise_ac, tt
+   * - out_noise_uv
+     - 218
+     - noise_ac, tt
+   * - out_noise_1m_uv
+     - 55.6
+     - noise_ac, tt
+   * - out_total_uv
+     - 331
+     - noise_ac, tt
+   * - x_noise_mv
+     - 60.4
+     - noise_ac, tt
+   * - x_noise_1m_mv
+     - 15.5
+     - noise_ac, tt
+
+No hold fired and pk never rose in 200 us of TRACK with 0.3 mV rms of shaper noise. Stop rose 27 times and rise never did, so the arming is what kept the latch clear. For a CR-RC^4 noise the rms slope is sqrt(0.6) times the rms over tau, 0.46 mV/us at 0.3 mV. The arm slope (about 4 mV/us) is then some 8 standard deviations out and the stop slope (about 0.7 mV/us) under 2. Note that 200 us with no event does not show a false-trigger rate below 1 per second. It shows only that triggers are not frequent.
+
+Channel noise against the 0.3 mV assumption
+-------------------------------------------
+
+Weighted by the shaper's noise shape, the channel's input-referred noise is 24 uV rms, 8% of the 0.3 mV assumed for the shaper. It adds about 0.3% to the total, so the shaper noise in the transient stands for all the noise in that band. The plain integral from 10 kHz to 10 MHz, 3.0 mV, is not a useful input figure. Most of it comes from 2 to 10 MHz, where the loop's gain has fallen to a few percent and referring the output noise to the input divides by that gain.
+
+At the output the picture is different. Of the 218 uV rms at vout between 10 kHz and 10 MHz, only 56 uV lies below 1 MHz. The rest is near the loop's unity-gain frequency, where the closed loop peaks. At the mirror gate x the same noise is 60 mV rms, 15 mV of it below 1 MHz. That is of the order of the x swing from the resting level to either comparator threshold (tens of millivolts in weak inversion), and ngspice's devices are silent in transient, so the transient count above does not include it. Whether the comparator follows this noise, and whether it can arm the latch, is an open question that these runs cannot answer. The figures are a linear estimate from .noise around the resting point.
+
+Only the tt corner has been run. The slow and fast corners have not.
