@@ -21,9 +21,13 @@ $(BUILD)/seq/medhold_seq_check.vvp: tests/seq/medhold_seq_check.sv rtl/medhold_s
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -Wno-timescale -o $@ $^
 
-$(BUILD)/noise/noise.pwl: bench/noise_pwl.py
+# the white part is the channel's own input-referred density at tt (noise_ac, in_density_nv)
+DEVICE_NOISE_NV ?= 48
+
+$(BUILD)/noise/noise.pwl: bench/noise_pwl.py Makefile
 	@mkdir -p $(@D)
-	$(PYTHON) bench/noise_pwl.py --seed 1 --rms-mv 0.3 --peaking-us 2 $@
+	$(PYTHON) bench/noise_pwl.py --seed 1 --rms-mv 0.3 --peaking-us 2 --length-us 430 \
+		--white-nv $(DEVICE_NOISE_NV) --white-from-us 215 $@
 
 setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt

@@ -111,7 +111,9 @@ setplot const
 let j = 0
 foreach mv 500 600 700 800 900 1000 1100 1200
   let g = gm[j]*1e6
+  let ib = ibal[j]*1e9
   echo "gm_us_$mv = $&g"
+  echo "i0_na_$mv = $&ib"
   let j = j + 1
 end
 let gmin = vecmin(gm)*1e6

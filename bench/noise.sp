@@ -1,4 +1,4 @@
-medhold holds and peak flags from baseline noise, 200 us of TRACK from power-up
+medhold holds and peak flags from baseline noise, 200 us of TRACK from power-up, then 200 us more with the channel's own noise added
 
 .include bench/stimulus.inc
 .include cells/medhold.spice
@@ -9,6 +9,8 @@ rrst rst_n_source rst_n 1k
 iib vdd ibias dc 2u
 
 * shaper baseline and its seeded noise, behind its 1 kohm output
+* from 215 us the file also carries white noise at the channel's own input-referred density,
+* which the loop sees as it sees the buffer's own noise at vfb
 * ngspice stops on a missing noise file but reads an empty or cut one as a flat line,
 * so the applied noise is checked before any count is printed
 anoise %v([noise]) shaper_noise
@@ -27,7 +29,7 @@ xlogic vdd 0 rst_n pk stop gate reset hold medhold_logic
 .control
 set num_threads=1
 save v(vsh) v(hold) v(pk) v(reset) v(stop) v(xdut.rise)
-tran 2n 212u 0 20n
+tran 2n 417u 0 20n
 
 * start of TRACK after the power-up reset
 let t_track = -1
@@ -37,6 +39,8 @@ if t_track < 5u | t_track > 10u
   quit 1
 end
 let t_end = t_track + 200u
+let t_device = 215u
+let t_device_end = 415u
 
 * applied noise, in four windows
 let applied = v(vsh) - 0.5
@@ -88,5 +92,31 @@ echo pk_edges = $&pk_edges
 echo resets = $&resets
 echo stop_edges = $&stop_edges
 echo rise_edges = $&rise_edges
+
+* the same counts with the channel's own noise added
+let device_rms = -1
+meas tran device_rms rms applied from=$&t_device to=$&t_device_end
+if device_rms <= noise_rms
+  echo Error: noise: no added noise after 215 us
+  quit 1
+end
+let device_rms_mv = device_rms*1e3
+echo device_rms_mv = $&device_rms_mv
+let inside = (time gt t_device) and (time lt t_device_end)
+let hold_rises = (hold_high[1,points - 1] gt hold_high[0,points - 2]) and inside[1,points - 1]
+let pk_rises = (pk_high[1,points - 1] gt pk_high[0,points - 2]) and inside[1,points - 1]
+let reset_rises = (reset_high[1,points - 1] gt reset_high[0,points - 2]) and inside[1,points - 1]
+let stop_rises = (stop_high[1,points - 1] gt stop_high[0,points - 2]) and inside[1,points - 1]
+let rise_rises = (rise_high[1,points - 1] gt rise_high[0,points - 2]) and inside[1,points - 1]
+let holds_device = floor(mean(hold_rises)*(points - 1) + 0.5)
+let pk_edges_device = floor(mean(pk_rises)*(points - 1) + 0.5)
+let resets_device = floor(mean(reset_rises)*(points - 1) + 0.5)
+let stop_edges_device = floor(mean(stop_rises)*(points - 1) + 0.5)
+let rise_edges_device = floor(mean(rise_rises)*(points - 1) + 0.5)
+echo holds_device = $&holds_device
+echo pk_edges_device = $&pk_edges_device
+echo resets_device = $&resets_device
+echo stop_edges_device = $&stop_edges_device
+echo rise_edges_device = $&rise_edges_device
 .endc
 .end

@@ -1,7 +1,7 @@
 .subckt medhold_gate vdd vss vin vfb trk x ibg
 
 * input selector: vsel follows vin while trk is high, sits at vss while it is low
-* 1/0.15 and 2/0.15 pass devices: 3 kohm into 0.2 pf of pair gates is a 0.6 ns lag
+* 1/0.15 and 2/0.15 pass devices: 3 kohm into about 1 pf of pair gates is a 3 ns lag
 xtn vin trk vsel vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xtp vin trkb vsel vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xtz vsel trkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -13,8 +13,9 @@ xip trkb trk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.
 * 2/2 units: vov 0.25 v keeps the tail ratio accurate and leaves 0.5 v for the tail's vsd
 xpb0 ibg ibg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
-* tail, thirteen units for 26 ua, steered between the pairs
-* a pair at 13 ua per device gives about 200 us; the pairs sit in moderate inversion
+* tail, fifteen units for 30 ua, steered between the pairs
+* 15 ua a device gives 210 to 240 us in moderate inversion, and keeps the 50 mv error
+* of a fast rise at ss_cold out of the pairs' compression
 xpt00 sp ibg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xpt01 sp ibg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xpt02 sp ibg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
@@ -28,16 +29,18 @@ xpt09 sp ibg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=
 xpt10 sp ibg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xpt11 sp ibg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xpt12 sp ibg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xpt13 sp ibg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xpt14 sp ibg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
-* cascode reference: one unit (2 ua) into a long nmos diode, vref about 0.95 v at tt
+* cascode reference: one unit (2 ua) into a long nmos diode
 xpr0 vref ibg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xnr0 vref vref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 as=0.15 ad=0.15 ps=1.58 pd=1.58
+xnr0 vref vref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * steering reference, one standard-vt pmos drop below vdd: it follows the pmos pair's own
 * headroom, so the tail moves before its source runs out at 1.62 v, slow and cold
 * 26/0.5 at 2 ua is the pair's density; vsteer is about 1.05 v at tt and 0.7 v at ss_cold
 xsd vsteer vsteer vdd vdd sky130_fd_pr__pfet_01v8 w=26 l=0.5 as=7.54 ad=7.54 ps=52.6 pd=52.6
-xsn vsteer vref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 as=0.15 ad=0.15 ps=1.58 pd=1.58
+xsn vsteer vref vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * pmos pair, lvt: 170/0.5 for the most gm per ua that the input's 1 kohm allows;
 * l = 0.5, as at 0.35 the drain conductance took half the signal at d1
@@ -48,14 +51,14 @@ xpb d1 vfb sp vdd sky130_fd_pr__pfet_01v8_lvt w=170 l=0.5 as=49.3 ad=49.3 ps=340
 xps ns vsteer sp vdd sky130_fd_pr__pfet_01v8_lvt w=340 l=0.5 as=98.6 ad=98.6 ps=680.6 pd=680.6
 
 * steered current into the nmos tail at 3:2, 4/1 units: the nmos pair has more gm per ua,
-* so 17 ua there matches the pmos pair's gm at 26 ua
+* so 20 ua there matches the pmos pair's gm at 30 ua
 xnt0 ns ns vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xnt1 ns ns vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xnt2 ns ns vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xnt3 sn ns vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xnt4 sn ns vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
-* nmos pair, lvt: 40/0.5 keeps 9 ua near weak inversion
+* nmos pair, lvt: 40/0.5 keeps 10 ua near weak inversion
 xna d2 vsel sn vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 as=11.6 ad=11.6 ps=80.6 pd=80.6
 xnb pb vfb sn vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 as=11.6 ad=11.6 ps=80.6 pd=80.6
 
@@ -87,17 +90,17 @@ xmd0 d2 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.6 p
 xmd1 d1 d2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.6 pd=16.6
 
 * pmos pair's difference at d1: ipb pushed, ipa pulled by a 1:1 nmos mirror
-* lvt 8/1: the pair's drains sit 0.45 v below sp at 0.5 v in, where a standard diode left 0.2 v
-xfa0 da da vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 as=2.32 ad=2.32 ps=16.6 pd=16.6
-xfa1 d1 da vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 as=2.32 ad=2.32 ps=16.6 pd=16.6
+* lvt 16/1: the pair's drains sit 0.45 v below sp at 0.5 v in, where a standard diode left 0.2 v
+xfa0 da da vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 as=4.64 ad=4.64 ps=32.6 pd=32.6
+xfa1 d1 da vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 as=4.64 ad=4.64 ps=32.6 pd=32.6
 
 * d1 = i0 + ipb - ipa + ina - inb, rectified; mirrored 1:1 through a low-voltage cascode into x
-* lvt 4/1: at rest (i0, 6 ua) the same current density as da (13 ua), so both pair drains
-* sit at one voltage; the 4/0.5 cascodes on vref hold both mirror drains at one voltage
-xo10 c0 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xo11 d1 vref c0 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xo12 c1 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xc1 x vref c1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* lvt 8/1: at rest (i0, 6 ua) near the current density of da (15 ua on 16/1), so both pair
+* drains sit within a few mv; the 8/0.5 cascodes on vref hold both mirror drains at one voltage
+xo10 c0 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 as=2.32 ad=2.32 ps=16.6 pd=16.6
+xo11 d1 vref c0 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.6 pd=16.6
+xo12 c1 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 as=2.32 ad=2.32 ps=16.6 pd=16.6
+xc1 x vref c1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 as=2.32 ad=2.32 ps=16.6 pd=16.6
 
 * i0 returned to x by twelve long pmos units like the one that sets it, so the sink into x
 * is the pairs' difference alone; 1/4 units keep x's conductance far below m1's 0.5 us at rest

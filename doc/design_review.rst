@@ -20,7 +20,7 @@ The plan was reviewed before any circuit was drawn, by reading and hand calculat
    * - R2
      - A 30 uA gate cannot give the single-pair Gm and also sink the 15 uA that a 700 mV rise needs at ss_cold (k x Ch x 0.65 V/us). The pedestal integrates to -9 to -11 mV.
      - fails pedestal, inl
-     - Gate tail 18 uA, gate about 36 uA in all, buffer 22 uA or less, analog total near 70 uA. The first cut's pairs run in moderate inversion (gm/Id near 18), so its tail is 26 uA, steered 3:2 into the NMOS pair, and the gate draws about 55 uA. The power row still holds at tt.
+     - Gate tail 18 uA, gate about 36 uA in all, buffer 22 uA or less, analog total near 70 uA. The first cut's pairs run in moderate inversion (gm/Id near 18), so its tail is 30 uA, steered 3:2 into the NMOS pair, and the gate draws about 60 uA. The power row still holds at tt.
      - gate bench (Imax at ss_cold), sweep (rows pedestal, inl), power (row power)
    * - R3
      - Baseline noise of 0.2 to 0.5 mV rms crosses a falling-slope trigger of Ik/(2 Ch) thousands of times a second, and no noiseless transient shows it.

@@ -47,7 +47,28 @@ def test_same_seed_same_file(tmp_path):
     assert first.read_bytes() != other.read_bytes()
 
 
+def test_white_part_density_and_start(tmp_path):
+    plain, both = tmp_path / "plain.pwl", tmp_path / "both.pwl"
+    assert generate(plain, "--length-us", "400").returncode == 0
+    assert generate(both, "--length-us", "400", "--white-nv", "50", "--white-from-us", "200").returncode == 0
+    time, shaped = np.loadtxt(plain).T
+    _, total = np.loadtxt(both).T
+    white = total - shaped
+    assert np.all(white[time < 200e-6] == 0)
+
+    # 50 nV/sqrt(Hz) one-sided over samples 20 ns apart is 250 uV rms
+    assert math.sqrt(np.mean(white[time >= 200e-6] ** 2)) == pytest.approx(250e-6, rel=0.05)
+
+    # flat: the band below 2 MHz holds its share of the power, about 2/25
+    segment = white[time >= 200e-6]
+    power = np.abs(np.fft.rfft(segment)) ** 2
+    frequency = np.fft.rfftfreq(segment.size, 20e-9)
+    assert np.sum(power[frequency < 2e6]) / np.sum(power) == pytest.approx(2 / 25, rel=0.25)
+
+
 @pytest.mark.parametrize("options", [
+    ["--white-nv", "-5"],
+    ["--white-nv", "50", "--white-from-us", "300"],
     ["--rms-mv", "0.3x"],
     ["--rms-mv", "-0.3"],
     ["--peaking-us", "nan"],

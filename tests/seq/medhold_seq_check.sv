@@ -107,7 +107,15 @@ module medhold_seq_check;
         hold_length(1'b0, 300, "normal hold, count 300", 100);
 
         $display("%0d passed, %0d failed", checks - failures, failures);
+        if (failures != 0 || checks == 0)
+            $fatal(1, "sequencer check failed");
         $finish;
+    end
+
+    // a wait that never ends is a failure, not a hang
+    initial begin
+        #20ms;
+        $fatal(1, "sequencer check timed out");
     end
 
 endmodule
