@@ -59,14 +59,30 @@ xss8 ss7 nrep ss8 vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd
 xss9 ss8 nrep vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * comparators, output high when the second input is above the first
-xcr vdd vss x vrise nbias rise medhold_cmp_stage
+xcr vdd vss x vrise nbias risenow medhold_cmp_stage
 xcs vdd vss vstop x nbias stop medhold_cmp_stage
+
+* rise is passed on only after it has lasted about 400 ns
+* the loop's own noise drives x past the rise threshold in bursts of a few hundred ns,
+* while a 10 mv pulse keeps it there for about 0.8 us at ff_hot and longer elsewhere;
+* one 0.2 ua bias unit into 80 ff sets the time, and a low risenow recharges at once
+xfp rd risenow vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
+xfn rd risenow rm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xfs rm nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xfc rd vss sky130_fd_pr__cap_mim_m3_1 w=6.3 l=6.3
+xf1p r1 rd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xf1n r1 rd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xf2p r2 r1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
+xf2n r2 r1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xf3p rise r2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
+xf3n rise r2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * estimated wire loads
 cwx x vss 1f
 cwr vrise vss 1f
 cws vstop vss 1f
 cwn nbias vss 1f
+cwrd rd vss 1f
 
 .ends
 

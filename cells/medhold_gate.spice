@@ -63,15 +63,20 @@ xna d2 vsel sn vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 as=11.6 ad=11.6 ps=80.
 xnb pb vfb sn vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 as=11.6 ad=11.6 ps=80.6 pd=80.6
 
 * nmos pair's difference at d2: ina pulled, inb pushed back by a 1:1 pmos mirror,
-* plus a standing 6 ua (i0) pulled by twelve nmos copies of one long pmos unit's current,
+* plus a standing 6 ua (i0) pulled by twelve nmos copies of a long pmos unit's current,
 * so d2 and d1 stay low-impedance at rest
 * lvt 8/2: low vsg keeps the pair's drains 0.2 v above sn at 1.2 v in; both drains sit
 * one vsg below vdd, so the copy is exact
 xmb0 pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.6 pd=16.6
 xmb1 d2 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 as=2.32 ad=2.32 ps=16.6 pd=16.6
-* i0 reference: one 1/4 pmos unit (0.5 ua) into a 1/4 nmos diode
-xpi vi ibg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xni vi vi vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* i0 reference: three 1/4 pmos units (1.5 ua) into three 1/4 nmos diodes
+* three rather than one cut the reference's noise in i0 by 40 percent
+xpi0 vi ibg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xpi1 vi ibg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xpi2 vi ibg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xni0 vi vi vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xni1 vi vi vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xni2 vi vi vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xnk00 d2 vi vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xnk01 d2 vi vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xnk02 d2 vi vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58

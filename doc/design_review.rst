@@ -25,8 +25,8 @@ The plan was reviewed before any circuit was drawn, by reading and hand calculat
    * - R3
      - Baseline noise of 0.2 to 0.5 mV rms crosses a falling-slope trigger of Ik/(2 Ch) thousands of times a second, and no noiseless transient shows it.
      - channel unusable in a system
-     - The latch is armed only by a rise faster than 4 Ik/Ch (mirror current above five times rest) and set only by stop while armed. Reset clears both.
-     - noise bench (make noise, recorded in the datasheet), comparator bench for the two thresholds
+     - The latch is armed only by a rise faster than 4 Ik/Ch (mirror current above five times rest) and set only by stop while armed. Reset clears both. The channel's own noise, which the loop turns into mirror current at up to a few MHz, was found to arm the latch too, so the comparator passes rise on only after it has lasted about 400 ns.
+     - noise bench (make noise, recorded in doc/noise.rst), comparator bench for the two thresholds
    * - R4
      - A 700 mV pulse 0 to 4 us into a normal hold leaves vout far above vin when TRACK starts. Stop is high, the latch sets at once, and a value from the tail goes to the ADC.
      - false events

@@ -1,7 +1,7 @@
 Baseline noise
 ==============
 
-The channel sees the shaper's noise on its 0.5 V baseline for as long as it tracks. A falling slope of 0.75 Ik/Ch is enough to raise stop, and shaper noise reaches it often. For that reason the latch is armed only by rise, which needs the mirror current to exceed about five times its resting value (the hold node rising at about 4 Ik/Ch). A hold therefore needs noise that first rises fast enough to arm the latch and then falls fast enough to raise stop. Two testbenches cover this. The noise bench runs the whole channel on a noisy baseline and counts holds, and the noise_ac bench gives the channel's own noise from .noise.
+The channel sees the shaper's noise on its 0.5 V baseline for as long as it tracks. A falling slope of 0.75 Ik/Ch is enough to raise stop, and shaper noise reaches it often. For that reason the latch is armed only by rise, which needs the mirror current to exceed about five times its resting value (the hold node rising at about 4 Ik/Ch) for about 400 ns. A hold therefore needs noise that first rises fast enough to arm the latch and then falls fast enough to raise stop. Two testbenches cover this. The noise bench runs the whole channel on a noisy baseline and counts holds, and the noise_ac bench gives the channel's own noise from .noise.
 
 Both are run at tt, on the schematic, by::
 
@@ -40,13 +40,21 @@ Shaper noise
    * - ``--length-us``
      - 260
      - length of the record, in us
+   * - ``--white-nv``
+     - 0
+     - density of white noise added to the record, in nV/sqrt(Hz), one-sided
+   * - ``--white-from-us``
+     - 0
+     - time from which the white noise is added, in us
 
-The script exits non-zero on any argument that it cannot use. ``tests/test_noise_pwl.py`` checks the rms, the position of the spectral peak (a factor of 2 in tp fails), that one seed always gives the same file, and that garbled arguments fail.
+The white part is made of independent samples one step apart, joined by straight lines, so its one-sided density is flat up to a few MHz and its rms is the density over the square root of twice the step. The make rule writes 430 us with 48 nV/sqrt(Hz) from 215 us, the channel's own input-referred density at 159 kHz in an earlier noise_ac run at tt. The final cells give 32 nV/sqrt(Hz), so the added noise is half again as large as the channel's own.
+
+The script exits non-zero on any argument that it cannot use. ``tests/test_noise_pwl.py`` checks the rms, the position of the spectral peak (a factor of 2 in tp fails), the density, start and flatness of the white part, that one seed always gives the same file, and that garbled arguments fail.
 
 Transient testbench
 -------------------
 
-``bench/noise.sp`` starts the channel and its sequencer (normal mode, 10 MHz clock) from the supply ramp and rst_n, as the function bench does. The shaper is a behavioural source at 0.5 V plus the noise file, read by an XSPICE filesource from ``$ROOT/build/noise/noise.pwl``, behind 1 kohm. vout carries 1 pF. TRACK starts when reset first falls, near 7 us, and rising edges are counted over the 200 us that follow.
+``bench/noise.sp`` starts the channel and its sequencer (normal mode, 10 MHz clock) from the supply ramp and rst_n, as the function bench does. The shaper is a behavioural source at 0.5 V plus the noise file, read by an XSPICE filesource from ``$ROOT/build/noise/noise.pwl``, behind 1 kohm. vout carries 1 pF. TRACK starts when reset first falls, near 7 us, and rising edges are counted over the 200 us that follow. They are counted again from 215 to 415 us, where the file also carries the white noise. Inside the loop the channel's own noise sits between vin and vfb, exactly where noise at vin sits, so the second count stands for the devices' noise, which ngspice leaves out of a transient.
 
 ngspice stops when the noise file is missing, but reads an empty or truncated file as a flat line. The deck therefore measures the applied noise (the shaper source less 0.5 V) in four 50 us windows and prints an error, and no count, when any window is outside 0.15 to 0.45 mV rms. It also fails when TRACK does not start between 5 and 10 us.
 
@@ -67,6 +75,8 @@ ngspice stops when the noise file is missing, but reads an empty or truncated fi
      - rising edges of the comparator's stop
    * - rise_edges
      - rising edges of the comparator's rise
+   * - device_rms_mv, holds_device, pk_edges_device, resets_device, stop_edges_device, rise_edges_device
+     - the same, from 215 to 415 us with the white noise added
 
 Small-signal testbench
 ----------------------
@@ -96,67 +106,75 @@ Small-signal testbench
 Results
 -------
 
-All figures are from the schematic at tt (1.8 V, 27 C).
+All figures are from the schematic of the final cells. The tt runs are the two that ``make noise`` runs. The other corners were run by ``signoff sim signoff/medhold.toml noise --corner ss_cold`` and ``--corner ff_hot``, with the same noise file.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - noise_rms_mv
+     - 0.285
+     - 0.285
+     - 0.285
+   * - holds, pk_edges, resets
+     - 0, 0, 0
+     - 0, 0, 0
+     - 0, 0, 0
+   * - stop_edges, rise_edges
+     - 25, 0
+     - 29, 0
+     - 1, 0
+   * - device_rms_mv
+     - 0.369
+     - 0.369
+     - 0.369
+   * - holds_device, pk_edges_device, resets_device
+     - 0, 0, 0
+     - 0, 0, 0
+     - 0, 0, 0
+   * - stop_edges_device, rise_edges_device
+     - 299, 0
+     - 239, 0
+     - 24, 0
+
+The noise_ac run at tt gave:
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Value
-     - Run
-   * - noise_rms_mv
-     - 0.305
-     - noise, tt
-   * - holds
-     - 0
-     - noise, tt
-   * - pk_edges
-     - 0
-     - noise, tt
-   * - resets
-     - 0
-     - noise, tt
-   * - stop_edges
-     - 27
-     - noise, tt
-   * - rise_edges
-     - 0
-     - noise, tt
    * - vout_offset_mv
-     - 0.25
-     - noise_ac, tt
+     - 0.95
    * - in_noise_uv
-     - 24.1
-     - noise_ac, tt
+     - 16.3
    * - in_band_uv
-     - 3010
-     - noise_ac, tt
+     - 2760
    * - in_density_nv
-     - 48.5
-     - noise_ac, tt
+     - 32.4
    * - out_noise_uv
-     - 218
-     - noise_ac, tt
+     - 217
    * - out_noise_1m_uv
-     - 55.6
-     - noise_ac, tt
+     - 42.1
    * - out_total_uv
-     - 331
-     - noise_ac, tt
+     - 330
    * - x_noise_mv
-     - 60.4
-     - noise_ac, tt
+     - 63.5
    * - x_noise_1m_mv
-     - 15.5
-     - noise_ac, tt
+     - 14.5
 
-No hold fired and pk never rose in 200 us of TRACK with 0.3 mV rms of shaper noise. Stop rose 27 times and rise never did, so the arming is what kept the latch clear. For a CR-RC^4 noise the rms slope is sqrt(0.6) times the rms over tau, 0.46 mV/us at 0.3 mV. The arm slope (about 4 mV/us) is then some 8 standard deviations out and the stop slope (about 0.7 mV/us) under 2. Note that 200 us with no event does not show a false-trigger rate below 1 per second. It shows only that triggers are not frequent.
+No hold fired and pk never rose at any corner, with the shaper noise alone or with the channel's own noise added. Stop rose many times and rise never passed the comparator's 400 ns persistence filter, so the arming kept the latch clear. For a CR-RC^4 noise the rms slope is sqrt(0.6) times the rms over tau, 0.46 mV/us at 0.3 mV, and the arm slope (about 4 mV/us at tt) is some 8 standard deviations out. Note that 400 us with no event does not show a false-trigger rate below 1 per second. It shows only that triggers are not frequent.
+
+Before that filter existed, the second count at tt gave 7 rise edges and 4 holds in 200 us with the 30 uA gate, and 2 rise edges and 1 hold with a 250 ns filter (doc/failures/cmp_noise_arming.rst).
 
 Channel noise against the 0.3 mV assumption
 -------------------------------------------
 
-Weighted by the shaper's noise shape, the channel's input-referred noise is 24 uV rms, 8% of the 0.3 mV assumed for the shaper. It adds about 0.3% to the total, so the shaper noise in the transient stands for all the noise in that band. The plain integral from 10 kHz to 10 MHz, 3.0 mV, is not a useful input figure. Most of it comes from 2 to 10 MHz, where the loop's gain has fallen to a few percent and referring the output noise to the input divides by that gain.
+Weighted by the shaper's noise shape, the channel's input-referred noise is 16 uV rms, 5% of the 0.3 mV assumed for the shaper, and adds about 0.2% to the total. The plain integral from 10 kHz to 10 MHz, 2.8 mV, is not a useful input figure. Most of it comes from 2 to 10 MHz, where the loop's gain has fallen to a few percent and referring the output noise to the input divides by that gain.
 
-At the output the picture is different. Of the 218 uV rms at vout between 10 kHz and 10 MHz, only 56 uV lies below 1 MHz. The rest is near the loop's unity-gain frequency, where the closed loop peaks. At the mirror gate x the same noise is 60 mV rms, 15 mV of it below 1 MHz. That is of the order of the x swing from the resting level to either comparator threshold (tens of millivolts in weak inversion), and ngspice's devices are silent in transient, so the transient count above does not include it. Whether the comparator follows this noise, and whether it can arm the latch, is an open question that these runs cannot answer. The figures are a linear estimate from .noise around the resting point.
+At the output the picture is different. Of the 217 uV rms at vout between 10 kHz and 10 MHz, only 42 uV lies below 1 MHz. The rest is near the loop's unity-gain frequency, where the closed loop peaks. A breakdown of an earlier run of the same bench put about half of it in the loads of the buffer's input stage. At the mirror gate x the same noise is 64 mV rms, 14 mV of it below 1 MHz. That is of the order of the swing of x from rest to either comparator threshold, which is why the channel's own noise reached the arm threshold before the persistence filter. The .noise figures are a linear estimate around the resting point, and the white noise of the transient's second half is an estimate of the same noise.
 
-Only the tt corner has been run. The slow and fast corners have not.
+The noise_ac bench was run at tt only.

@@ -24,7 +24,7 @@ The hold loop is a rectifying current mirror with a dynamic keep-alive. While th
 | medhold_mirror | cells/medhold_mirror.spice | standard-Vt PMOS mirror 10:1, keep-alive sink switched by ka, reset stack, pull-up of x |
 | medhold_core | cells/medhold_core.spice | gate, mirror and the 2.02 pF MIM hold capacitor |
 | medhold_buf | cells/medhold_buf.spice | unity-gain buffer, constant-gm complementary input, class-A output, Miller compensated |
-| medhold_cmp | cells/medhold_cmp.spice | two 1 uA comparators on x against replica diodes at 4.5 times and a quarter of the resting mirror current |
+| medhold_cmp | cells/medhold_cmp.spice | two 1 uA comparators on x against replica diodes at 4.5 times and a quarter of the resting mirror current; rise is passed on after 400 ns |
 | medhold_latch | cells/medhold_latch.spice | arm flag and reset-dominant peak latch, ka and rsth drivers |
 | medhold_bias | cells/medhold_bias.spice | mirrors from the 2 uA bench current, keep-alive reference by ratio |
 | medhold | cells/medhold.spice | the channel (vdd vss vin vout ibias gate reset pk stop) |
@@ -36,17 +36,17 @@ Every figure below is from the schematic with junction areas and estimated wire 
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| function_tt, held minus peak, worst | ±8 mV | 0.63 mV | | | func |
-| function, held minus peak, worst | ±8 mV | 0.63 mV | -4.07 mV | 1.94 mV | func |
-| pedestal, 10 to 700 mV, worst | ±8 mV | -1.00 mV | -5.69 mV | 1.97 mV | sweep |
-| inl, endpoint fit | ±3.5 mV | -1.15 mV | -2.65 mV | 1.16 mV | sweep |
+| function_tt, held minus peak, worst | ±8 mV | 0.62 mV | | | func |
+| function, held minus peak, worst | ±8 mV | 0.62 mV | -4.10 mV | 1.93 mV | func |
+| pedestal, 10 to 700 mV, worst | ±8 mV | -1.01 mV | -5.70 mV | 1.97 mV | sweep |
+| inl, endpoint fit | ±3.5 mV | -1.14 mV | -2.65 mV | 1.16 mV | sweep |
 | pedestal_mismatch, share within 15 mV | at least 0.95 | | 1.00 (40 of 40) | | mc |
-| droop at 85 C, 1.62 and 1.98 V | 50 uV/us | 0.58, 0.32 uV/us | 0.73, 0.53 uV/us | 0.08, 0.37 uV/us | droop |
+| droop at 85 C, 1.62 and 1.98 V | 50 uV/us | 0.58, 0.32 uV/us | 0.73, 0.54 uV/us | 0.08, 0.37 uV/us | droop |
 | pileup shift | 1 mV | 0.00 mV | 0.00 mV | 0.00 mV | pileup |
-| power, worst of tracking and holding | 160 uW | 148.2 uW | | | power |
-| loop_stability, phase margin | at least 45 deg | 51.1 deg | 51.6 deg | 83.9 deg | loop |
+| power, worst of tracking and holding | 160 uW | 150.4 uW | | | power |
+| loop_stability, phase margin | at least 45 deg | 52.4 deg | 52.1 deg | 84.0 deg | loop |
 | buffer_stability, phase margin | at least 60 deg | 77.1 deg | 93.0 deg | 65.9 deg | buf |
-| pedestal_typical_stretch | ±3 mV | -1.00 mV | | | sweep |
+| pedestal_typical_stretch | ±3 mV | -1.01 mV | | | sweep |
 | droop_stretch | 10 uV/us | 0.58 uV/us | 0.73 uV/us | 0.37 uV/us | droop |
 
 The droop row names the extracted core, so its figures stand for the schematic only until the core is drawn. The rows of the real-number model, the sequencer's own bench and its flow have no bench yet. All of these are listed in signoff/pending, with the other parts still to be built.
@@ -55,21 +55,21 @@ The droop row names the extracted core, so its figures stand for the schematic o
 
 | quantity | budget | first cut at tt | run |
 |---|---|---|---|
-| pedestal, systematic | 6.5 mV, worst corner | -1.00 mV (-5.69 mV at ss_cold) | signoff run, sweep |
-| INL | ±3.5 mV | -1.15 mV | signoff run, sweep |
-| power, analog | 126 uW (70 uA) | 148.2 uW (82 uA) | signoff run, power |
-| gate current | 36 uA | about 60 uA | gate bench at tt |
+| pedestal, systematic | 6.5 mV, worst corner | -1.01 mV (-5.70 mV at ss_cold) | signoff run, sweep |
+| INL | ±3.5 mV | -1.14 mV | signoff run, sweep |
+| power, analog | 126 uW (70 uA) | 150.4 uW (84 uA) | signoff run, power |
+| gate current | 36 uA | about 61 uA | gate bench at tt |
 | gate Gm over 0.5 to 1.2 V | 200 uS, max/min at most 1.3 | 212 to 240 uS, 1.13 | gate bench at tt |
-| loop unity gain | 1.6 MHz | 1.12 to 1.33 MHz | signoff run, loop |
-| loop phase margin | at least 45 deg | 51.1 deg | signoff run, loop |
+| loop unity gain | 1.6 MHz | 1.12 to 1.32 MHz | signoff run, loop |
+| loop phase margin | at least 45 deg | 52.4 deg | signoff run, loop |
 | buffer unity gain | 5 times the loop's, 8 MHz | 10.3 to 12.2 MHz | signoff sim buf at tt |
 | buffer phase margin | at least 60 deg | 77.1 deg | signoff run, buf |
 | droop at 85 C, schematic | 15 pA, 7.4 uV/us | 0.58 uV/us | signoff run, droop |
-| pedestal spread from mismatch, 1 sigma at ss_cold | 4 mV (gate alone) | 3.4 mV over 40 samples (every block) | signoff run, mc |
+| pedestal spread from mismatch, 1 sigma at ss_cold | 4 mV (gate alone) | 3.2 mV over 40 samples (every block), -9.1 to 5.3 mV | signoff run, mc |
 
-The gate draws about 24 uA more than its budget. Its pairs run in moderate inversion, so a 30 uA tail is needed for 200 uS and for a linear response to the 50 mV error of a fast rise at ss_cold, and a standing 6 uA keeps its summing nodes fast (doc/failures explains each step). The power row holds with 12 uW to spare, which is about what the sequencer's flow is expected to report, so the channel has no margin left for the logic's power.
+The gate draws about 25 uA more than its budget. Its pairs run in moderate inversion, so a 30 uA tail is needed for 200 uS and for a linear response to the 50 mV error of a fast rise at ss_cold, and a standing 6 uA keeps its summing nodes fast (doc/failures explains each step). The power row holds with 9.6 uW to spare, less than the 12 uW that the sequencer is expected to take (an estimate, until its flow reports), so the channel's current must come down before the logic's power is added.
 
-The noise bench (`make noise`, no row) ran 200 us of tracking with 0.3 mV rms of CR-RC⁴ shaper noise and then 200 us with the channel's own input-referred noise added, at tt. No hold fired. doc/noise.rst gives the figures and the .noise estimate.
+The noise bench (`make noise`, no row) runs 200 us of tracking with 0.3 mV rms of CR-RC⁴ shaper noise and then 200 us with white noise that stands for the channel's own added. No hold fired at tt, ss_cold or ff_hot. The channel's own noise had armed the latch before the comparator's 400 ns persistence filter was added. doc/noise.rst gives the figures and the .noise estimate.
 
 ## Use
 
