@@ -71,22 +71,25 @@ end
 
 * rising edges of hold, pk, reset and the comparator outputs
 let points = length(time)
-let inside = (time gt t_track) and (time lt t_end)
+let edge_time = time[1,points - 1]
 let hold_high = v(hold) gt half
 let pk_high = v(pk) gt half
 let reset_high = v(reset) gt half
 let stop_high = v(stop) gt half
 let rise_high = v(xdut.rise) gt half
-let hold_rises = (hold_high[1,points - 1] gt hold_high[0,points - 2]) and inside[1,points - 1]
-let pk_rises = (pk_high[1,points - 1] gt pk_high[0,points - 2]) and inside[1,points - 1]
-let reset_rises = (reset_high[1,points - 1] gt reset_high[0,points - 2]) and inside[1,points - 1]
-let stop_rises = (stop_high[1,points - 1] gt stop_high[0,points - 2]) and inside[1,points - 1]
-let rise_rises = (rise_high[1,points - 1] gt rise_high[0,points - 2]) and inside[1,points - 1]
-let holds = floor(mean(hold_rises)*(points - 1) + 0.5)
-let pk_edges = floor(mean(pk_rises)*(points - 1) + 0.5)
-let resets = floor(mean(reset_rises)*(points - 1) + 0.5)
-let stop_edges = floor(mean(stop_rises)*(points - 1) + 0.5)
-let rise_edges = floor(mean(rise_rises)*(points - 1) + 0.5)
+let hold_up = hold_high[1,points - 1] gt hold_high[0,points - 2]
+let pk_up = pk_high[1,points - 1] gt pk_high[0,points - 2]
+let reset_up = reset_high[1,points - 1] gt reset_high[0,points - 2]
+let stop_up = stop_high[1,points - 1] gt stop_high[0,points - 2]
+let rise_up = rise_high[1,points - 1] gt rise_high[0,points - 2]
+
+* counts over the 200 us of shaper noise
+let inside = (edge_time gt t_track) and (edge_time lt t_end)
+let holds = floor(mean(hold_up and inside)*(points - 1) + 0.5)
+let pk_edges = floor(mean(pk_up and inside)*(points - 1) + 0.5)
+let resets = floor(mean(reset_up and inside)*(points - 1) + 0.5)
+let stop_edges = floor(mean(stop_up and inside)*(points - 1) + 0.5)
+let rise_edges = floor(mean(rise_up and inside)*(points - 1) + 0.5)
 echo holds = $&holds
 echo pk_edges = $&pk_edges
 echo resets = $&resets
@@ -102,17 +105,12 @@ if device_rms <= noise_rms
 end
 let device_rms_mv = device_rms*1e3
 echo device_rms_mv = $&device_rms_mv
-let inside = (time gt t_device) and (time lt t_device_end)
-let hold_rises = (hold_high[1,points - 1] gt hold_high[0,points - 2]) and inside[1,points - 1]
-let pk_rises = (pk_high[1,points - 1] gt pk_high[0,points - 2]) and inside[1,points - 1]
-let reset_rises = (reset_high[1,points - 1] gt reset_high[0,points - 2]) and inside[1,points - 1]
-let stop_rises = (stop_high[1,points - 1] gt stop_high[0,points - 2]) and inside[1,points - 1]
-let rise_rises = (rise_high[1,points - 1] gt rise_high[0,points - 2]) and inside[1,points - 1]
-let holds_device = floor(mean(hold_rises)*(points - 1) + 0.5)
-let pk_edges_device = floor(mean(pk_rises)*(points - 1) + 0.5)
-let resets_device = floor(mean(reset_rises)*(points - 1) + 0.5)
-let stop_edges_device = floor(mean(stop_rises)*(points - 1) + 0.5)
-let rise_edges_device = floor(mean(rise_rises)*(points - 1) + 0.5)
+let inside = (edge_time gt t_device) and (edge_time lt t_device_end)
+let holds_device = floor(mean(hold_up and inside)*(points - 1) + 0.5)
+let pk_edges_device = floor(mean(pk_up and inside)*(points - 1) + 0.5)
+let resets_device = floor(mean(reset_up and inside)*(points - 1) + 0.5)
+let stop_edges_device = floor(mean(stop_up and inside)*(points - 1) + 0.5)
+let rise_edges_device = floor(mean(rise_up and inside)*(points - 1) + 0.5)
 echo holds_device = $&holds_device
 echo pk_edges_device = $&pk_edges_device
 echo resets_device = $&resets_device
