@@ -9,7 +9,7 @@ rrst rst_n_source rst_n 1k
 iib vdd ibias dc 2u
 
 * shaper behind its 1 kohm output
-* p3 arrives 1 us before the second hold ends, p5 2.2 us before a settle ends,
+* p3 arrives 1 us before the second hold ends, p5 2.1 us before a settle ends,
 * p7 while vout sits 3 mV above vin after a fast baseline drop,
 * p8 peaking as reset falls, p9 after the stop timeout that p8 leaves behind
 .param t1=10u a1=0.3 t2=30u a2=0.03 t3=41.5u a3=0.7 t4=55u a4=0.1
