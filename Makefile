@@ -1,4 +1,5 @@
 PYTHON   ?= python3
+PYTHON_EXE ?= python3
 IVERILOG ?= iverilog
 VVP      ?= vvp
 SIGNOFF  ?= signoff
@@ -6,9 +7,9 @@ BUILD    := build
 
 SEQ_SOURCES := rtl/medhold_seq_cosim.sv rtl/medhold_seq.sv
 
-.PHONY: all seq setup test run signoff noise clean
+.PHONY: all seq layout layout-picture setup test run signoff noise clean
 
-all: seq $(BUILD)/noise/noise.pwl
+all: seq layout $(BUILD)/noise/noise.pwl
 
 seq: $(BUILD)/seq/medhold_seq_cosim.vvp
 
@@ -16,6 +17,16 @@ seq: $(BUILD)/seq/medhold_seq_cosim.vvp
 $(BUILD)/seq/medhold_seq_cosim.vvp: $(SEQ_SOURCES)
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -Wno-timescale -s medhold_seq_cosim -o $@ $(SEQ_SOURCES)
+
+layout: $(BUILD)/layout/medhold_core.gds
+
+$(BUILD)/layout/medhold_core.gds: layout/medhold_core.py
+	@mkdir -p $(@D)
+	$(PYTHON_EXE) layout/medhold_core.py $@
+
+# the picture is committed; remake it after a change to the drawing
+layout-picture: layout/medhold_core.py
+	$(PYTHON_EXE) layout/medhold_core.py $(BUILD)/layout/medhold_core.gds --png doc/medhold_core_layout.png
 
 $(BUILD)/seq/medhold_seq_check.vvp: tests/seq/medhold_seq_check.sv rtl/medhold_seq.sv
 	@mkdir -p $(@D)

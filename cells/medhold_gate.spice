@@ -122,15 +122,5 @@ xpx09 x ibg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2
 xpx10 x ibg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xpx11 x ibg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
-* estimated wire loads
-cwsel vsel vss 5f
-cwst vsteer vss 2f
-cwsp sp vss 3f
-cwsn sn vss 3f
-cwd1 d1 vss 3f
-cwd2 d2 vss 3f
-cwpb pb vss 2f
-cwda da vss 2f
-cwx x vss 1f
 
 .ends

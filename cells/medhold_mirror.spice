@@ -43,11 +43,5 @@ xr1 hold rsth rmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1
 xr2 rmid rsth vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xrl rmid rsth vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
-* estimated wire loads
-cwx x vss 2f
-cwh hold vss 4f
-cwk ibk vss 2f
-cwm kmid vss 0.5f
-cwr rmid vss 0.5f
 
 .ends
