@@ -55,14 +55,15 @@ DEVICES = [
 ]
 
 # order of fingers in each row, left to right: NAME takes what is left of a device,
-# NAME/2 half of its fingers, NAME:K the next K fingers; a dummy takes its neighbour's size
+# NAME/2 half of its fingers, NAME:K the next K fingers, and dummy:NAME is one finger of
+# NAME's size with every terminal on the rail
 ROWS = {
     "ptail": "xip xtp xsd xpi xpt:7 xpb0 xpt:8 xpr0 xmb0 xmb1 xmd0 xmd1",
-    "ppair": "dummy xpa/2 xpb/2 xpb/2 xpa/2 xps dummy",
-    "npair": "dummy xna/2 xnb/2 xnb/2 xna/2 dummy",
+    "ppair": "dummy:xpa xpa/2 xpb/2 xpb/2 xpa/2 xps dummy:xps",
+    "npair": "dummy:xna xna/2 xnb/2 xnb/2 xna/2 dummy:xna",
     "nmisc": "xnt0 xnt3 xfa0 xfa1 xo10 xo12 xo11 xtn xtz xin",
     "nlong": "xnr0 xsn xni xnk00",
-    "pmirror": "xkl xrl xpu xpx/2 dummy xm1/2 xm2 xm1/2 dummy xpx/2",
+    "pmirror": "xkl xrl xpu xpx/2 dummy:xm1 xm1/2 xm2 xm1/2 dummy:xm1 xpx/2",
     "nmirror": "xnkd xnk xr2 xr1 xka xc1",
 }
 
@@ -187,11 +188,10 @@ class Island:
 
 
 def row_pieces(row, devices):
-    tokens = ROWS[row].split()
     pieces = []
-    for token in tokens:
-        if token == "dummy":
-            pieces.append(None)
+    for token in ROWS[row].split():
+        if token.startswith("dummy:"):
+            pieces.append(Piece(devices[token[6:]], 1, dummy=True))
             continue
         if "/" in token:
             name, parts = token.split("/")
@@ -205,10 +205,6 @@ def row_pieces(row, devices):
             count = device.count - device.used
         device.used += count
         pieces.append(Piece(device, count))
-    for index, piece in enumerate(pieces):
-        if piece is None:
-            neighbour = next(p for p in pieces[:index][::-1] + pieces[index + 1:] if p is not None)
-            pieces[index] = Piece(neighbour.device, 1, dummy=True)
     return pieces
 
 
