@@ -32,7 +32,7 @@ The hold loop is a rectifying current mirror with a dynamic keep-alive. While th
 
 ## Results
 
-Every figure below is from the schematic with junction areas and estimated wire loads (no layout exists yet), made by `signoff run signoff/medhold.toml` on the tree that carries this README. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C).
+Every figure below is from the schematic with junction areas and estimated wire loads (the channel's configuration does not use the drawn core yet), made by `signoff run signoff/medhold.toml` on the tree that carries this README. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C).
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
@@ -71,6 +71,22 @@ The gate draws about 25 uA more than its budget. Its pairs run in moderate inver
 
 The noise bench (`make noise`, no row) runs 200 us of tracking with 0.3 mV rms of CR-RC⁴ shaper noise and then 200 us with white noise that stands for the channel's own added. No hold fired at tt, ss_cold or ff_hot. The channel's own noise had armed the latch before the comparator's 400 ns persistence filter was added. doc/noise.rst gives the figures and the .noise estimate.
 
+## Layout
+
+layout/medhold_core.py draws medhold_core with klayout.db, and `make layout` writes build/layout/medhold_core.gds. The device table at the top of the script gives each device's size, its unit and finger counts, its nets and its row, and one string for each row gives the order of its fingers, so a change of size or unit count is an edit of that table. The picture below is made by the same script (`make layout-picture`).
+
+![medhold_core as drawn](doc/medhold_core_layout.png)
+
+Devices stand in rows, each inside its own tap ring (ntap in n-well on vdd, ptap on vss). Every source, drain and gate is strapped on met1 to a met2 track of its net in a channel above or below its row, and met3 risers join the tracks of one net. The PMOS and NMOS input pairs are ABBA quads with dummies at the row ends, the steering device xps shares the PMOS pair's source diffusion, and the mirror's ten M1 units lie five on each side of M2, with dummies. Ch is one 31.6 by 31.6 um MIM plate, bottom plate on vss, and hold runs on met4 from M2 and the keep-alive and reset switches to one corner of its top plate.
+
+signoff/core.toml judges the drawn core alone: no error in the kit's KLayout deck or in Magic's full rules, an LVS match, and one row from bench/core.sp, the gate's transconductance at 0.5, 0.85 and 1.2 V in the core, with x at the voltage that the core's own mirror gives it.
+
+| row | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| core_gm_ratio, largest over smallest transconductance | at most 1.3 | 1.129 | 1.075 | 1.073 |
+
+Magic extracts 16.2 fF of wiring on x and 7.7 fF on hold (signoff extract, tt).
+
 ## Use
 
 The tools are ngspice with XSPICE and d_cosim, Icarus Verilog, Yosys with read_slang, Python 3 with numpy and pytest, and `signoff`, the project's sign-off command, which the project needs and does not contain. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
@@ -90,4 +106,5 @@ Run the tests (measurement scripts, noise generator, the sequencer's Icarus chec
 - doc/design_review.rst: the review of the plan (R1 to R12) and the run that covers each finding
 - doc/noise.rst: baseline noise and the channel's own noise
 - doc/failures/: one note for each design failure met, with its cause and fix
+- doc/medhold_core_layout.png: the drawn core, made by layout/medhold_core.py
 - signoff/pending: every row and part that is not met or not built yet
