@@ -80,7 +80,8 @@ FLOORPLAN = [
 # nets kept clear of their neighbours in a channel, to keep the mirror pole high
 SPACED = {"x"}
 
-HOLD_CAP = 31.6
+# hold capacitor xch, w = l in um
+HOLD_CAP_SIDE = 31.6
 PORTS = "vdd vss vin vfb trk ka rsth hold x ibg ibk".split()
 
 LAYERS = {
@@ -112,7 +113,6 @@ ISLAND_GAP = 500
 VT_GAP = 1200
 RISER = 400
 ROW_GAP = 1000
-STACK_GAP = 3000
 
 
 def nm(value):
@@ -162,7 +162,7 @@ class Piece:
     """Consecutive fingers of one device in a row."""
 
     def __init__(self, device, count, dummy=False):
-        self.device, self.count, self.dummy = device, count, dummy
+        self.device, self.count = device, count
         self.model, self.width, self.length = device.model, device.width, device.length
         rail = device.rail
         self.nets = {"d": rail, "g": rail, "s": rail} if dummy else dict(device.nets)
@@ -203,6 +203,8 @@ def row_pieces(row, devices):
         else:
             device = devices[token]
             count = device.count - device.used
+        if device.row != row:
+            raise ValueError(f"{device.name} belongs to row {device.row}, not {row}")
         device.used += count
         pieces.append(Piece(device, count))
     return pieces
@@ -357,7 +359,7 @@ class Core:
         for device in self.devices.values():
             if device.used != device.count:
                 raise ValueError(f"{device.name}: the rows place {device.used} of its {device.count} fingers")
-        self.tracks = []      # [net, layer, y, x0, x1, height]
+        self.tracks = []      # [net, layer, y, x0, x1, height, row]
         self.obstacles = {"met2": [], "met3": []}
         self.risers = {}
         self.offsets = {}
@@ -372,7 +374,7 @@ class Core:
             height = 0
             for name in band:
                 if name == "mim":
-                    size = nm(HOLD_CAP) + 2 * 3000
+                    size = nm(HOLD_CAP_SIDE) + 2 * 3000
                     self.offsets[name] = (x, y - size)
                     x += size
                     height = max(height, size)
@@ -496,7 +498,7 @@ class Core:
 
     def draw_hold_cap(self):
         x, y = self.offsets["mim"]
-        size = nm(HOLD_CAP)
+        size = nm(HOLD_CAP_SIDE)
         cx0, cy0 = x + 3000, y + 3000
         cx1, cy1 = cx0 + size, cy0 + size
         self.capm = (cx0, cy0, cx1, cy1)
@@ -509,7 +511,7 @@ class Core:
         for vx in cut_stack(contact[0] + 200, contact[2] - 200, 800):
             for vy in cut_stack(contact[1] + 200, contact[3] - 200, 800):
                 self.box("via3", vx - 100, vy - 100, vx + 100, vy + 100)
-        self.stripes = [cx0 + 700]
+        self.spine_x = cx0 + 700
 
         # bottom plate to vss through a strip of met2 below the plate
         strip_y = cy0 - 800
@@ -520,7 +522,7 @@ class Core:
 
     def draw_hold_spine(self):
         hold = [track for track in self.tracks if track[0] == "hold"]
-        spine = self.stripes[0]
+        spine = self.spine_x
         for track in hold:
             track[3] = min(track[3], spine - 300)
             track[4] = max(track[4], spine + 300)
@@ -610,7 +612,7 @@ class Core:
                 layer = "met2"
             self.shapes.texts.append((layer, net, x, y))
 
-    def draw_implants(self):
+    def close_gaps(self):
         lvtn = self.shapes.region("lvtn").sized(200).sized(-200)
         self.shapes.boxes["lvtn"] = list(lvtn.each())
         npc = self.shapes.region("npc").sized(150).sized(-150)
@@ -626,7 +628,7 @@ class Core:
         self.place_risers()
         self.draw_tracks()
         self.draw_labels()
-        self.draw_implants()
+        self.close_gaps()
 
     def write(self, path):
         layout = db.Layout()
