@@ -2,20 +2,20 @@
 
 * diode m1, ten units
 * 0.8/0.25 units keep x above 0.45 v at 15 ua (ss, 1.62 v, -40 c) and add 6 ff to x at rest
-xm1a x x vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.25 as=0.12 ad=0.12 ps=0.8 pd=0.8
-xm1b x x vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.25 as=0.12 ad=0.12 ps=0.8 pd=0.8
-xm1c x x vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.25 as=0.12 ad=0.12 ps=0.8 pd=0.8
-xm1d x x vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.25 as=0.12 ad=0.12 ps=0.8 pd=0.8
-xm1e x x vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.25 as=0.12 ad=0.12 ps=0.8 pd=0.8
-xm1f x x vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.25 as=0.12 ad=0.12 ps=0.8 pd=0.8
-xm1g x x vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.25 as=0.12 ad=0.12 ps=0.8 pd=0.8
-xm1h x x vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.25 as=0.12 ad=0.12 ps=0.8 pd=0.8
-xm1i x x vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.25 as=0.12 ad=0.12 ps=0.8 pd=0.8
-xm1j x x vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.25 as=0.12 ad=0.12 ps=0.8 pd=0.8
+xm1a x x vdd vdd sky130_fd_pr__pfet_01v8 w=1.12 l=0.35 as=0.17 ad=0.17 ps=1.12 pd=1.12
+xm1b x x vdd vdd sky130_fd_pr__pfet_01v8 w=1.12 l=0.35 as=0.17 ad=0.17 ps=1.12 pd=1.12
+xm1c x x vdd vdd sky130_fd_pr__pfet_01v8 w=1.12 l=0.35 as=0.17 ad=0.17 ps=1.12 pd=1.12
+xm1d x x vdd vdd sky130_fd_pr__pfet_01v8 w=1.12 l=0.35 as=0.17 ad=0.17 ps=1.12 pd=1.12
+xm1e x x vdd vdd sky130_fd_pr__pfet_01v8 w=1.12 l=0.35 as=0.17 ad=0.17 ps=1.12 pd=1.12
+xm1f x x vdd vdd sky130_fd_pr__pfet_01v8 w=1.12 l=0.35 as=0.17 ad=0.17 ps=1.12 pd=1.12
+xm1g x x vdd vdd sky130_fd_pr__pfet_01v8 w=1.12 l=0.35 as=0.17 ad=0.17 ps=1.12 pd=1.12
+xm1h x x vdd vdd sky130_fd_pr__pfet_01v8 w=1.12 l=0.35 as=0.17 ad=0.17 ps=1.12 pd=1.12
+xm1i x x vdd vdd sky130_fd_pr__pfet_01v8 w=1.12 l=0.35 as=0.17 ad=0.17 ps=1.12 pd=1.12
+xm1j x x vdd vdd sky130_fd_pr__pfet_01v8 w=1.12 l=0.35 as=0.17 ad=0.17 ps=1.12 pd=1.12
 
 * output m2, one unit
 * standard vt: an lvt unit leaks 0.1 na into hold at ff, 85 c
-xm2 hold x vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.25 as=0.23 ad=0.23 ps=2.18 pd=2.18
+xm2 hold x vdd vdd sky130_fd_pr__pfet_01v8 w=1.12 l=0.35 as=0.32 ad=0.32 ps=2.82 pd=2.82
 
 * pull-up of x in hold
 xpu x ka vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42

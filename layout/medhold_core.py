@@ -11,44 +11,47 @@ import klayout.db as db
 DEVICES = [
     # name    model       w      l     units fingers drain    gate     source   row
     ("xip",   "pfet",     0.84,  0.15, 1,    1,      "trkb",  "trk",   "vdd",   "ptail"),
-    ("xtp",   "pfet",     2,     0.15, 1,    1,      "vin",   "trkb",  "vsel",  "ptail"),
+    ("xtp",   "pfet_lvt", 4,     0.35, 1,    2,      "vin",   "trkb",  "vsel",  "ptail"),
     ("xsd",   "pfet",     26,    0.5,  1,    8,      "vsteer", "vsteer", "vdd", "ptail"),
     ("xpb0",  "pfet",     2,     2,    1,    1,      "ibg",   "ibg",   "vdd",   "ptail"),
-    ("xpt",   "pfet",     2,     2,    15,   1,      "sp",    "ibg",   "vdd",   "ptail"),
+    ("xpt",   "pfet",     2,     2,    12,   1,      "sp",    "ibg",   "vdd",   "ptail"),
     ("xpr0",  "pfet",     2,     2,    1,    1,      "vref",  "ibg",   "vdd",   "ptail"),
-    ("xmb0",  "pfet_lvt", 8,     2,    1,    2,      "pb",    "pb",    "vdd",   "ptail"),
-    ("xmb1",  "pfet_lvt", 8,     2,    1,    2,      "d2",    "pb",    "vdd",   "ptail"),
-    ("xmd0",  "pfet_lvt", 8,     2,    1,    2,      "d2",    "d2",    "vdd",   "ptail"),
-    ("xmd1",  "pfet_lvt", 8,     2,    1,    2,      "d1",    "d2",    "vdd",   "ptail"),
+    ("xmb0",  "pfet_lvt", 4,     1,    1,    2,      "pb",    "pb",    "vdd",   "ptail"),
+    ("xmb1",  "pfet_lvt", 4,     1,    1,    2,      "d2",    "pb",    "vdd",   "ptail"),
+    ("xmd0",  "pfet_lvt", 4,     1,    1,    2,      "d2",    "d2",    "vdd",   "ptail"),
+    ("xmd1",  "pfet_lvt", 4,     1,    1,    2,      "d1",    "d2",    "vdd",   "ptail"),
     ("xpi",   "pfet",     1,     4,    3,    1,      "vi",    "ibg",   "vdd",   "ptail"),
-    ("xpx",   "pfet",     1,     4,    12,   1,      "x",     "ibg",   "vdd",   "pmirror"),
     ("xpa",   "pfet_lvt", 170,   0.5,  1,    20,     "da",    "vsel",  "sp",    "ppair"),
     ("xpb",   "pfet_lvt", 170,   0.5,  1,    20,     "d1",    "vfb",   "sp",    "ppair"),
     ("xps",   "pfet_lvt", 340,   0.5,  1,    40,     "ns",    "vsteer", "sp",   "ppair"),
     ("xna",   "nfet_lvt", 40,    0.5,  1,    8,      "d2",    "vsel",  "sn",    "npair"),
     ("xnb",   "nfet_lvt", 40,    0.5,  1,    8,      "pb",    "vfb",   "sn",    "npair"),
-    ("xnt0",  "nfet",     4,     1,    3,    1,      "ns",    "ns",    "vss",   "nmisc"),
-    ("xnt3",  "nfet",     4,     1,    2,    1,      "sn",    "ns",    "vss",   "nmisc"),
+    ("xnt0",  "nfet",     4,     1,    5,    1,      "ns",    "ns",    "vss",   "nmisc"),
+    ("xnt5",  "nfet",     4,     1,    4,    1,      "sn",    "ns",    "vss",   "nmisc"),
     ("xfa0",  "nfet_lvt", 16,    1,    1,    4,      "da",    "da",    "vss",   "nmisc"),
     ("xfa1",  "nfet_lvt", 16,    1,    1,    4,      "d1",    "da",    "vss",   "nmisc"),
-    ("xo10",  "nfet_lvt", 8,     1,    1,    2,      "c0",    "d1",    "vss",   "nmisc"),
-    ("xo12",  "nfet_lvt", 8,     1,    1,    2,      "c1",    "d1",    "vss",   "nmisc"),
-    ("xo11",  "nfet",     8,     0.5,  1,    2,      "d1",    "vref",  "c0",    "nmisc"),
-    ("xc1",   "nfet",     8,     0.5,  1,    1,      "c1",    "vref",  "x",     "nmirror"),
-    ("xtn",   "nfet",     1,     0.15, 1,    1,      "vin",   "trk",   "vsel",  "nmisc"),
+    ("xo10",  "nfet_lvt", 4,     0.5,  1,    1,      "c0",    "d1",    "vss",   "nmisc"),
+    ("xo12",  "nfet_lvt", 4,     0.5,  1,    1,      "c1",    "d1",    "vss",   "nmisc"),
+    ("xo11",  "nfet",     4,     0.5,  1,    1,      "d1",    "vref",  "c0",    "nmisc"),
+    ("xtn",   "nfet_lvt", 2,     0.15, 1,    1,      "vin",   "trk",   "vsel",  "nmisc"),
     ("xtz",   "nfet",     1,     0.15, 1,    1,      "vsel",  "trkb",  "vss",   "nmisc"),
     ("xin",   "nfet",     0.42,  0.15, 1,    1,      "trkb",  "trk",   "vss",   "nmisc"),
     ("xnr0",  "nfet",     1,     4,    1,    1,      "vref",  "vref",  "vss",   "nlong"),
     ("xsn",   "nfet",     1,     4,    1,    1,      "vsteer", "vref", "vss",   "nlong"),
     ("xni",   "nfet",     1,     4,    3,    1,      "vi",    "vi",    "vss",   "nlong"),
-    ("xnk00", "nfet",     1,     4,    12,   1,      "d2",    "vi",    "vss",   "nlong"),
-    ("xm1",   "pfet",     0.8,   0.25, 10,   1,      "x",     "x",     "vdd",   "pmirror"),
-    ("xm2",   "pfet",     0.8,   0.25, 1,    1,      "hold",  "x",     "vdd",   "pmirror"),
+    ("xnk00", "nfet",     1,     4,    4,    1,      "d2",    "vi",    "vss",   "nlong"),
+    # the stack's inner node xt is the source of both halves, so that they share one column
+    ("xpx",   "pfet",     1,     4,    4,    1,      "x",     "ibg",   "vdd",   "pmirror"),
+    ("xpx04", "pfet",     1,     4,    1,    1,      "x",     "ibg",   "xt",    "pmirror"),
+    ("xpx05", "pfet",     1,     4,    1,    1,      "vdd",   "ibg",   "xt",    "pmirror"),
+    ("xm1",   "pfet",     1.12,  0.35, 10,   1,      "x",     "x",     "vdd",   "pmirror"),
+    ("xm2",   "pfet",     1.12,  0.35, 1,    1,      "hold",  "x",     "vdd",   "pmirror"),
     ("xpu",   "pfet",     0.42,  0.5,  1,    1,      "x",     "ka",    "vdd",   "pmirror"),
     ("xkl",   "pfet",     0.42,  0.5,  1,    1,      "kmid",  "ka",    "vdd",   "pmirror"),
     ("xrl",   "pfet",     0.42,  0.5,  1,    1,      "rmid",  "rsth",  "vdd",   "pmirror"),
     ("xnkd",  "nfet",     1,     2,    10,   1,      "ibk",   "ibk",   "vss",   "nmirror"),
     ("xnk",   "nfet",     1,     2,    1,    1,      "kmid",  "ibk",   "vss",   "nmirror"),
+    ("xc1",   "nfet",     4,     0.5,  1,    2,      "x",     "vref",  "c1",    "cascode"),
     ("xka",   "nfet",     0.42,  0.5,  1,    1,      "hold",  "ka",    "kmid",  "nmirror"),
     ("xr1",   "nfet",     0.42,  0.5,  1,    1,      "hold",  "rsth",  "rmid",  "nmirror"),
     ("xr2",   "nfet",     0.42,  0.5,  1,    1,      "rmid",  "rsth",  "vss",   "nmirror"),
@@ -58,13 +61,14 @@ DEVICES = [
 # NAME/2 half of its fingers, NAME:K the next K fingers, and dummy:NAME is one finger of
 # NAME's size with every terminal on the rail
 ROWS = {
-    "ptail": "xip xtp xsd xpi xpt:7 xpb0 xpt:8 xpr0 xmb0 xmb1 xmd0 xmd1",
+    "ptail": "xip xsd xpi xpt:6 xpb0 xpt:6 xpr0 xmb0 xmb1 xmd0 xmd1 xtp",
     "ppair": "dummy:xpa xpa/2 xpb/2 xpb/2 xpa/2 xps dummy:xps",
     "npair": "dummy:xna xna/2 xnb/2 xnb/2 xna/2 dummy:xna",
-    "nmisc": "xnt0 xnt3 xfa0 xfa1 xo10 xo12 xo11 xtn xtz xin",
+    "nmisc": "xin xtz xnt0 xnt5 xo11 xfa0 xfa1 xo10 xo12 xtn",
     "nlong": "xnr0 xsn xni xnk00",
-    "pmirror": "xkl xrl xpu xpx/2 dummy:xm1 xm1/2 xm2 xm1/2 dummy:xm1 xpx/2",
-    "nmirror": "xnkd xnk xr2 xr1 xka xc1",
+    "pmirror": "xkl xrl xpx05 xpx04 xpx xpu dummy:xm1 xm1/2 xm2 xm1/2 dummy:xm1",
+    "nmirror": "xr2 xr1 xka xnk xnkd",
+    "cascode": "xc1",
 }
 
 # bands of rows from top to bottom, each placed left to right
@@ -73,9 +77,15 @@ FLOORPLAN = [
     ["ppair"],
     ["npair", "nmisc"],
     ["nlong"],
-    ["pmirror"],
+    ["pmirror", "cascode"],
     ["nmirror", "mim"],
 ]
+
+# rows that sit on the baseline of a neighbour, so that their bottom tracks line up
+BASELINE = {"cascode": "pmirror"}
+
+# rows over Ch whose rail drops to its bottom plate instead of running to the riser
+PLATE_TIED = {"cascode"}
 
 # nets kept clear of their neighbours in a channel, to keep the mirror pole high
 SPACED = {"x"}
@@ -168,6 +178,7 @@ class Piece:
         self.nets = {"d": rail, "g": rail, "s": rail} if dummy else dict(device.nets)
         self.first_column = 0
         self.gates = []
+        self.bar = "top"
 
 
 class Island:
@@ -234,10 +245,27 @@ def vt_class(model):
     return model.endswith("_lvt")
 
 
+def inner_nets(devices):
+    """Nets that join diffusion of one row only, such as the node inside a stack."""
+    rows = defaultdict(set)
+    gates = set()
+    for device in devices.values():
+        gates.add(device.nets["g"])
+        for terminal in ("d", "s"):
+            rows[device.nets[terminal]].add(device.row)
+    return {net for net, used in rows.items() if len(used) == 1 and net not in gates and net not in PORTS}
+
+
 class Row:
-    def __init__(self, name, devices):
+    def __init__(self, name, devices, inner=()):
         self.name = name
         self.islands = build_islands(row_pieces(name, devices))
+        columns = defaultdict(int)
+        for island in self.islands:
+            for net, _ in island.columns:
+                columns[net] += 1
+        # a net on one shared column needs no metal
+        self.bare = {net for net in inner if columns[net] == 1}
         self.kind = self.islands[0].model[0]
         self.rail = "vdd" if self.kind == "p" else "vss"
         self.place_islands()
@@ -302,7 +330,14 @@ class Row:
                 if x1 - x0 < 370:
                     middle = (x0 + x1) // 2
                     x0, x1 = snap(middle - 185), snap(middle + 185)
-                self.bars.append((island, x0, x1))
+                # a diode's bar goes below the row, where its drain straps cross it on the way
+                # to their track, so the gate needs no strap of its own
+                if all(island.columns[k][0] == gate for k in chosen):
+                    for piece in group:
+                        piece.bar = "bottom"
+                    self.bars.append((island, x0, x1, "bottom"))
+                    continue
+                self.bars.append((island, x0, x1, "top"))
                 for k in chosen:
                     # a diode's gate joins its own drain strap and needs no track above
                     if island.columns[k][0] == gate:
@@ -310,6 +345,8 @@ class Row:
                     else:
                         self.straps.append((island.column_x[k], "top", gate, island, "gate"))
             for index, (net, role) in enumerate(island.columns):
+                if net in self.bare:
+                    continue
                 kind = "joined" if index in joined else "column"
                 self.straps.append((island.column_x[index], "top" if role == "s" else "bottom", net, island, kind))
 
@@ -355,7 +392,8 @@ class Core:
     def __init__(self):
         self.shapes = Shapes()
         self.devices = {entry[0]: Device(*entry) for entry in DEVICES}
-        self.rows = {name: Row(name, self.devices) for name in ROWS}
+        inner = inner_nets(self.devices)
+        self.rows = {name: Row(name, self.devices, inner) for name in ROWS}
         for device in self.devices.values():
             if device.used != device.count:
                 raise ValueError(f"{device.name}: the rows place {device.used} of its {device.count} fingers")
@@ -380,9 +418,12 @@ class Core:
                     height = max(height, size)
                     continue
                 row = self.rows[name]
-                self.offsets[name] = (x - row.outer[0], y - row.outer[3])
+                dy = y - row.outer[3]
+                if name in BASELINE:
+                    dy = self.offsets[BASELINE[name]][1]
+                self.offsets[name] = (x - row.outer[0], dy)
                 x += row.outer[2] - row.outer[0] + ROW_GAP
-                height = max(height, row.outer[3] - row.outer[1])
+                height = max(height, y - dy - row.outer[1])
             y -= height + ROW_GAP
         self.extent = (-ROW_GAP, y, max(self.offsets[name][0] + self.rows[name].outer[2] for name in self.rows) + ROW_GAP, ROW_GAP)
 
@@ -400,25 +441,44 @@ class Core:
             li_low = licons[0] - CUT // 2 - 80
             li_high = licons[-1] + CUT // 2 + 80
             mcons = cut_stack(li_low + 30, li_high - 30, MCON_PITCH)
-            for cx in island.column_x:
+            for cx, (net, _) in zip(island.column_x, island.columns):
                 for cy in licons:
                     box("licon", dx + cx - 85, dy + cy - 85, dx + cx + 85, dy + cy + 85)
                 box("li", dx + cx - 115, dy + li_low, dx + cx + 115, dy + li_high)
+                if net in row.bare:
+                    continue
                 for cy in mcons:
                     box("mcon", dx + cx - 85, dy + cy - 85, dx + cx + 85, dy + cy + 85)
             island.mcon_span = (mcons[0] - 85 - 60, mcons[-1] + 85 + 60)
             for piece in island.pieces:
                 for gx in piece.gates:
-                    box("poly", dx + gx, dy - ENDCAP, dx + gx + piece.length, dy + width + BAR_GAP + 10)
+                    if piece.bar == "top":
+                        box("poly", dx + gx, dy - ENDCAP, dx + gx + piece.length, dy + width + BAR_GAP + 10)
+                    else:
+                        box("poly", dx + gx, dy - BAR_GAP - 10, dx + gx + piece.length, dy + width + ENDCAP)
 
-        for island, x0, x1 in row.bars:
-            top = island.width
-            box("poly", dx + x0, dy + top + BAR_GAP, dx + x1, dy + top + BAR_GAP + BAR)
-            box("li", dx + x0, dy + top + 250, dx + x1, dy + top + 500)
+        for island, x0, x1, side in row.bars:
+            # heights of the bar's poly, li, licons and npc above the diffusion, or below it
+            if side == "top":
+                base, sign = island.width, 1
+            else:
+                base, sign = 0, -1
+            def span(low, high):
+                return dy + base + sign * low, dy + base + sign * high
+            y0, y1 = span(BAR_GAP, BAR_GAP + BAR)
+            box("poly", dx + x0, y0, dx + x1, y1)
+            y0, y1 = span(250, 500)
+            box("li", dx + x0, y0, dx + x1, y1)
             centres = cut_stack(x0 + 100, x1 - 100, 500)
+            y0, y1 = span(290, 460)
             for cx in centres:
-                box("licon", dx + cx - 85, dy + top + 290, dx + cx + 85, dy + top + 460)
-            box("npc", dx + centres[0] - 185, dy + top + 190, dx + centres[-1] + 185, dy + top + 560)
+                box("licon", dx + cx - 85, y0, dx + cx + 85, y1)
+            if side == "bottom":
+                for x, strap_side, net, strap_island, _ in row.straps:
+                    if strap_island is island and strap_side == "bottom" and x0 < x < x1:
+                        box("mcon", dx + x - 85, y0, dx + x + 85, y1)
+            y0, y1 = span(190, 560)
+            box("npc", dx + centres[0] - 185, y0, dx + centres[-1] + 185, y1)
 
         for x, side, net, island, kind in row.straps:
             track_y = row.tracks[(side, net)]
@@ -433,6 +493,9 @@ class Core:
                 start = island.mcon_span[0] if side == "top" else island.mcon_span[1]
             end = track_y + (160 if side == "top" else -160)
             box("met1", dx + x - STRAP // 2, dy + start, dx + x + STRAP // 2, dy + end)
+            if net in SPACED:
+                self.obstacles["met3"].append((net, db.Box(dx + x - STRAP // 2, dy + min(start, end),
+                                                           dx + x + STRAP // 2, dy + max(start, end))))
             if net == "hold":
                 self.hold_stack(dx + x, dy + track_y)
             else:
@@ -520,6 +583,18 @@ class Core:
         self.tracks.append(["vss", "met2", strip_y, cx0 - 140, cx1 + 140, 600, "mim"])
         self.obstacles["met3"].append(("mim", db.Box(cx0 - 1450, cy0 - 1450 - 1400, cx1 + 1450, cy1 + 1450)))
 
+        for name in PLATE_TIED:
+            row = self.rows[name]
+            dx, dy = self.offsets[name]
+            rail = next(t for t in self.tracks if t[6] == name and t[0] == row.rail and t[2] == dy + row.tracks[("bottom", row.rail)])
+            drop = dx + row.outer[2] + 500
+            if not cx0 + 300 < drop < cx1 - 300:
+                raise ValueError(f"{name} does not stand over the hold capacitor")
+            rail[4] = drop + 300
+            self.box("via2", drop - 100, rail[2] - 100, drop + 100, rail[2] + 100)
+            self.box("met3", drop - RISER // 2, cy1 - 500, drop + RISER // 2, rail[2] + 250)
+            self.obstacles["met3"].append((row.rail, db.Box(drop - RISER // 2, cy1 - 500, drop + RISER // 2, rail[2] + 250)))
+
     def draw_hold_spine(self):
         hold = [track for track in self.tracks if track[0] == "hold"]
         spine = self.spine_x
@@ -531,13 +606,30 @@ class Core:
         self.box("met4", spine - 300, low, spine + 300, high)
         self.spine = (spine, (high + self.capm[3]) // 2)
 
+    def join_tracks(self):
+        """Tracks of a spaced net that face each other at one height become one track."""
+        for net in SPACED:
+            tracks = sorted((t for t in self.tracks if t[0] == net and t[1] == "met2"), key=lambda t: (t[2], t[3]))
+            for first, second in zip(tracks, tracks[1:]):
+                if first[2] != second[2] or first not in self.tracks:
+                    continue
+                joined = [net, "met2", first[2], min(first[3], second[3]), max(first[4], second[4]), first[5], first[6]]
+                box = self.track_box(joined).enlarged(140, 140)
+                if any(box.overlaps(other) for _, other in self.met2_of_others(net)):
+                    continue
+                self.tracks.remove(first)
+                self.tracks.remove(second)
+                self.tracks.append(joined)
+                tracks[tracks.index(second)] = joined
+
     def place_risers(self):
         by_net = defaultdict(list)
         for track in self.tracks:
-            if track[1] == "met2":
+            if track[1] == "met2" and not (track[6] in PLATE_TIED and track[0] == self.rows[track[6]].rail):
                 by_net[track[0]].append(track)
         nets = [net for net, tracks in by_net.items() if len(tracks) > 1]
-        nets.sort(key=lambda net: -(max(t[2] for t in by_net[net]) - min(t[2] for t in by_net[net])))
+        # spaced nets take the first pick, then the longest risers
+        nets.sort(key=lambda net: (net not in SPACED, -(max(t[2] for t in by_net[net]) - min(t[2] for t in by_net[net]))))
         x_min, x_max = self.extent[0], self.extent[2]
         for net in nets:
             tracks = by_net[net]
@@ -557,6 +649,9 @@ class Core:
                 track[3] = min(track[3], found - 300)
                 track[4] = max(track[4], found + 300)
                 self.obstacles["met2"].append((net, self.track_box(track)))
+                # other risers keep clear of spaced tracks too, rather than cross them
+                if net in SPACED:
+                    self.obstacles["met3"].append((net, self.track_box(track)))
 
     @staticmethod
     def track_box(track):
@@ -593,7 +688,7 @@ class Core:
         for net, (x, low, high) in self.risers.items():
             self.box("met3", x - RISER // 2, low, x + RISER // 2, high)
             for track in self.tracks:
-                if track[0] == net and track[1] == "met2":
+                if track[0] == net and track[1] == "met2" and track[3] < x < track[4]:
                     y = track[2]
                     self.box("via2", x - 100, y - 100, x + 100, y + 100)
 
@@ -625,6 +720,7 @@ class Core:
         self.draw_rows()
         self.draw_hold_cap()
         self.draw_hold_spine()
+        self.join_tracks()
         self.place_risers()
         self.draw_tracks()
         self.draw_labels()
