@@ -110,6 +110,8 @@ LICON_PITCH = 340
 MCON_PITCH = 360
 STRAP = 260
 TRACK = 300
+FIRST_ABOVE = 950
+FIRST_BELOW = 400
 TRACK_PITCH = 500
 HOLD_PITCH = 600
 SPACED_PITCH = 1200
@@ -117,12 +119,13 @@ ENDCAP = 150
 BAR_GAP = 200
 BAR = 350
 RING = 420
-RING_GAP_X = 700
+RING_GAP_X = 500
 RING_GAP_Y = 550
-ISLAND_GAP = 500
+ISLAND_GAP = 300
 VT_GAP = 1200
 RISER = 400
-ROW_GAP = 1000
+ROW_GAP = 700
+SHORT_FINGER = 1200
 
 
 def nm(value):
@@ -303,8 +306,12 @@ class Row:
         # strap: (x, side, net, island, kind); sources and gates go up, drains down
         self.straps = []
         self.bars = []
+        # rail drains of a row with a spaced net below go up, rather than cross its track
+        spaced_below = any(net in SPACED and role == "d" for island in self.islands for net, role in island.columns)
         for island in self.islands:
             last = len(island.columns) - 1
+            island.sides = ["top" if role == "s" or (spaced_below and net == self.rail) else "bottom"
+                            for net, role in island.columns]
             groups = []
             for piece in island.pieces:
                 if groups and groups[-1][-1].nets["g"] == piece.nets["g"]:
@@ -332,7 +339,7 @@ class Row:
                     x0, x1 = snap(middle - 185), snap(middle + 185)
                 # a diode's bar goes below the row, where its drain straps cross it on the way
                 # to their track, so the gate needs no strap of its own
-                if all(island.columns[k][0] == gate for k in chosen):
+                if all(island.columns[k][0] == gate and island.sides[k] == "bottom" for k in chosen):
                     for piece in group:
                         piece.bar = "bottom"
                     self.bars.append((island, x0, x1, "bottom"))
@@ -348,7 +355,7 @@ class Row:
                 if net in self.bare:
                     continue
                 kind = "joined" if index in joined else "column"
-                self.straps.append((island.column_x[index], "top" if role == "s" else "bottom", net, island, kind))
+                self.straps.append((island.column_x[index], island.sides[index], net, island, kind))
 
     def assign_tracks(self):
         self.tracks = {}
@@ -362,7 +369,7 @@ class Row:
             if self.rail not in nets:
                 nets.append(self.rail)
             sign = 1 if side == "top" else -1
-            y = self.height + 950 if side == "top" else -700
+            y = self.height + FIRST_ABOVE if side == "top" else -FIRST_BELOW
             previous = None
             for net in nets:
                 if previous is not None:
@@ -441,15 +448,21 @@ class Core:
             li_low = licons[0] - CUT // 2 - 80
             li_high = licons[-1] + CUT // 2 + 80
             mcons = cut_stack(li_low + 30, li_high - 30, MCON_PITCH)
-            for cx, (net, _) in zip(island.column_x, island.columns):
+            # a narrow finger's li is short enough to carry its current, so its strap takes one
+            # mcon at the end facing its track and stays off the rest of the column
+            island.short = width <= SHORT_FINGER
+            island.mcon_span = (mcons[0] - 85 - 60, mcons[-1] + 85 + 60)
+            for cx, (net, _), side in zip(island.column_x, island.columns, island.sides):
                 for cy in licons:
                     box("licon", dx + cx - 85, dy + cy - 85, dx + cx + 85, dy + cy + 85)
                 box("li", dx + cx - 115, dy + li_low, dx + cx + 115, dy + li_high)
                 if net in row.bare:
                     continue
-                for cy in mcons:
+                used = mcons
+                if island.short:
+                    used = mcons[-1:] if side == "top" else mcons[:1]
+                for cy in used:
                     box("mcon", dx + cx - 85, dy + cy - 85, dx + cx + 85, dy + cy + 85)
-            island.mcon_span = (mcons[0] - 85 - 60, mcons[-1] + 85 + 60)
             for piece in island.pieces:
                 for gx in piece.gates:
                     if piece.bar == "top":
@@ -487,8 +500,10 @@ class Core:
                 box("mcon", dx + x - 85, dy + top + 290, dx + x + 85, dy + top + 460)
             if kind == "gate":
                 start = top + 230
-            elif kind == "joined":
+            elif kind == "joined" and side == "bottom":
                 start = top + 520
+            elif island.short:
+                start = island.mcon_span[1] - 290 if side == "top" else island.mcon_span[0] + 290
             else:
                 start = island.mcon_span[0] if side == "top" else island.mcon_span[1]
             end = track_y + (160 if side == "top" else -160)
@@ -632,26 +647,34 @@ class Core:
         nets.sort(key=lambda net: (net not in SPACED, -(max(t[2] for t in by_net[net]) - min(t[2] for t in by_net[net]))))
         x_min, x_max = self.extent[0], self.extent[2]
         for net in nets:
-            tracks = by_net[net]
-            low = min(t[2] for t in tracks) - 250
-            high = max(t[2] for t in tracks) + 250
-            # candidates in order of the track length that they add
-            def added(x):
-                return sum(max(0, t[3] + 300 - x) + max(0, x - t[4] + 300) for t in tracks)
+            if net in SPACED:
+                self.place_riser(net, by_net[net], x_min, x_max)
+        # other risers keep clear of spaced tracks too, rather than cross them
+        for track in self.tracks:
+            if track[0] in SPACED and track[1] == "met2":
+                self.obstacles["met3"].append((track[0], self.track_box(track)))
+        for net in nets:
+            if net not in SPACED:
+                self.place_riser(net, by_net[net], x_min, x_max)
 
-            candidates = sorted(range(snap(x_min + 1000), x_max - 1000, 50), key=lambda x: (added(x), x))
-            found = next((x for x in candidates if self.riser_fits(net, x, low, high, tracks)), None)
-            if found is None:
-                raise RuntimeError(f"no room for the riser of {net}")
-            self.risers[net] = (found, low, high)
-            self.obstacles["met3"].append((net, db.Box(found - RISER // 2, low, found + RISER // 2, high)))
-            for track in tracks:
-                track[3] = min(track[3], found - 300)
-                track[4] = max(track[4], found + 300)
-                self.obstacles["met2"].append((net, self.track_box(track)))
-                # other risers keep clear of spaced tracks too, rather than cross them
-                if net in SPACED:
-                    self.obstacles["met3"].append((net, self.track_box(track)))
+    def place_riser(self, net, tracks, x_min, x_max):
+        low = min(t[2] for t in tracks) - 250
+        high = max(t[2] for t in tracks) + 250
+
+        # candidates in order of the track length that they add
+        def added(x):
+            return sum(max(0, t[3] + 300 - x) + max(0, x - t[4] + 300) for t in tracks)
+
+        candidates = sorted(range(snap(x_min + 1000), x_max - 1000, 50), key=lambda x: (added(x), x))
+        found = next((x for x in candidates if self.riser_fits(net, x, low, high, tracks)), None)
+        if found is None:
+            raise RuntimeError(f"no room for the riser of {net}")
+        self.risers[net] = (found, low, high)
+        self.obstacles["met3"].append((net, db.Box(found - RISER // 2, low, found + RISER // 2, high)))
+        for track in tracks:
+            track[3] = min(track[3], found - 300)
+            track[4] = max(track[4], found + 300)
+            self.obstacles["met2"].append((net, self.track_box(track)))
 
     @staticmethod
     def track_box(track):
