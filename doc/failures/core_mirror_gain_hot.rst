@@ -6,3 +6,5 @@ The core's row was first the transconductance into hold through the core's own m
 At ff_hot with 0.85 V in, the resting mirror leaves x at 1.778 V, 0.20 V below vdd, and the twelve xpx units that return i0 to x leave saturation. Each has an output conductance of 1.13 uS there (13 nS at tt, where x rests 0.49 V below vdd), 13.5 uS in all against 0.18 uS for the ten M1 units, so most of the gate's signal current at rest flows into xpx and not into M1 (ngspice on the extracted core, operating point and 1 kHz admittance of x). This is where the resting loop gain goes at 85 C. The gate bench holds x at vdd - 0.5 V and does not see it.
 
 The row now measures the gate's own transconductance at x, with x at the resting voltage that the core's mirror gives it and shorted to ground only for the ac step. It gives 1.07 to 1.13 at the three corners. The loss at x is a matter for the loop and is left to the loop bench on the extracted core.
+
+With the settled sizes (1.12/0.35 mirror units, four xpx units and a stacked pair), x rests 0.42 to 0.44 V below vdd at ff_hot over the three input levels (ngspice operating point on the extracted core).
