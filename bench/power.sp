@@ -11,7 +11,9 @@ rrst rst_n_source rst_n 1k
 vmeter vdd vdd_channel 0
 iib vdd_channel ibias dc 2u
 
-bshaper vsh 0 v = 0.5 + 0.3*crrc4(time-15u)
+* a 300 mV event, then a 700 mV one whose whole cycle, from its start to the next
+* track, is averaged: the gate's steered nmos tail draws most near the top of the range
+bshaper vsh 0 v = 0.5 + 0.3*crrc4(time-15u) + 0.7*crrc4(time-35u)
 rsh vsh vin 1k
 
 xdut vdd_channel 0 vin vout ibias gate reset pk stop medhold
@@ -21,22 +23,29 @@ xlogic vdd 0 rst_n pk stop gate reset hold medhold_logic
 .control
 set num_threads=1
 save vdd i(vmeter) hold
-tran 2n 28u 0 20n
+tran 2n 52u 0 20n
 let supply = v(vdd)*i(vmeter)
 meas tran power_track avg supply from=9u to=14.5u
 meas tran power_hold avg supply from=18.5u to=27u
 meas tran hold_low max v(hold) from=9u to=14.5u
 meas tran hold_high min v(hold) from=18.5u to=27u
-if hold_low < 0.5 & hold_high > 1.0
+meas tran power_event avg supply from=35u to=51u
+meas tran event_hold min v(hold) from=38.5u to=47u
+meas tran event_track max v(hold) from=51u to=52u
+if hold_low < 0.5 & hold_high > 1.0 & event_hold > 1.0 & event_track < 0.5
   let power_track_uw = power_track*1e6
   let power_hold_uw = power_hold*1e6
+  let power_event_uw = power_event*1e6
   let power_uw = power_track_uw
   if power_hold_uw > power_uw
     let power_uw = power_hold_uw
   end
-  print power_track_uw power_hold_uw power_uw
+  if power_event_uw > power_uw
+    let power_uw = power_event_uw
+  end
+  print power_track_uw power_hold_uw power_event_uw power_uw
 else
-  echo power: the sequencer was not tracking and then holding in the windows
+  echo power: the sequencer was not tracking, holding and tracking again in the windows
 end
 .endc
 .end

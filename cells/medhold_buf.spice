@@ -39,7 +39,7 @@ xmo out x vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.35 nf=7 ad=2.32 as=2.32 p
 * the triode nulling device is several times 1/gm of xmo, which puts its zero in the
 * left half plane near the loop's unity gain at every corner
 xmz x vdd z vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 26 to 44 kohm over the corners
-xcc z out sky130_fd_pr__cap_mim_m3_1 w=11.5 l=11.5 $ 0.27 pF, 10 MHz loop unity gain
+xcc z out sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1 $ 0.30 pF, for 66 degrees or more at every corner
 
 * wire loads, estimated
 cwx x vss 3f

@@ -33,20 +33,20 @@ xnr9 nrep nrep vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 p
 * rise reference: five m1 units on two 20 na copies, 8 na a unit
 * m2 carries more per unit than m1 at its larger vds, most at ff, 85 c, so a density
 * near 4.5 times rest keeps the arm slope under 6 mv/us at every corner
-xrr1 vrise vrise vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.25 as=0.12 ad=0.12 ps=0.8 pd=0.8
-xrr2 vrise vrise vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.25 as=0.12 ad=0.12 ps=0.8 pd=0.8
-xrr3 vrise vrise vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.25 as=0.12 ad=0.12 ps=0.8 pd=0.8
-xrr4 vrise vrise vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.25 as=0.12 ad=0.12 ps=0.8 pd=0.8
-xrr5 vrise vrise vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.25 as=0.12 ad=0.12 ps=0.8 pd=0.8
+xrr1 vrise vrise vdd vdd sky130_fd_pr__pfet_01v8 w=1.12 l=0.35 as=0.17 ad=0.17 ps=1.12 pd=1.12
+xrr2 vrise vrise vdd vdd sky130_fd_pr__pfet_01v8 w=1.12 l=0.35 as=0.17 ad=0.17 ps=1.12 pd=1.12
+xrr3 vrise vrise vdd vdd sky130_fd_pr__pfet_01v8 w=1.12 l=0.35 as=0.17 ad=0.17 ps=1.12 pd=1.12
+xrr4 vrise vrise vdd vdd sky130_fd_pr__pfet_01v8 w=1.12 l=0.35 as=0.17 ad=0.17 ps=1.12 pd=1.12
+xrr5 vrise vrise vdd vdd sky130_fd_pr__pfet_01v8 w=1.12 l=0.35 as=0.17 ad=0.17 ps=1.12 pd=1.12
 xrs0 vrise nrep vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xrs1 vrise nrep vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * stop reference: four m1 units at a quarter of the resting density
 * the sink is ten reference units in series, so it carries a tenth of 20 na
-xsr1 vstop vstop vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.25 as=0.12 ad=0.12 ps=0.8 pd=0.8
-xsr2 vstop vstop vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.25 as=0.12 ad=0.12 ps=0.8 pd=0.8
-xsr3 vstop vstop vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.25 as=0.12 ad=0.12 ps=0.8 pd=0.8
-xsr4 vstop vstop vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.25 as=0.12 ad=0.12 ps=0.8 pd=0.8
+xsr1 vstop vstop vdd vdd sky130_fd_pr__pfet_01v8 w=1.12 l=0.35 as=0.17 ad=0.17 ps=1.12 pd=1.12
+xsr2 vstop vstop vdd vdd sky130_fd_pr__pfet_01v8 w=1.12 l=0.35 as=0.17 ad=0.17 ps=1.12 pd=1.12
+xsr3 vstop vstop vdd vdd sky130_fd_pr__pfet_01v8 w=1.12 l=0.35 as=0.17 ad=0.17 ps=1.12 pd=1.12
+xsr4 vstop vstop vdd vdd sky130_fd_pr__pfet_01v8 w=1.12 l=0.35 as=0.17 ad=0.17 ps=1.12 pd=1.12
 xss0 vstop nrep ss0 vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xss1 ss0 nrep ss1 vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xss2 ss1 nrep ss2 vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58

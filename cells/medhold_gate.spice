@@ -1,7 +1,8 @@
 .subckt medhold_gate vdd vss vin vfb trk x ibg
 
 * input selector: vsel follows vin while trk is high, sits at vss while it is low
-* 1/0.15 and 2/0.15 pass devices: 3 kohm into about 1 pf of pair gates is a 3 ns lag
+* lvt pass devices: standard ones are both nearly off near 0.85 v at 1.62 v, slow and cold,
+* where they put a pole near 2 mhz into gm; these stay under 7 kohm over 0.5 to 1.2 v
 xtn vin trk vsel vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xtp vin trkb vsel vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xtz vsel trkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -13,9 +14,8 @@ xip trkb trk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.
 * 2/2 units: vov 0.25 v keeps the tail ratio accurate and leaves 0.5 v for the tail's vsd
 xpb0 ibg ibg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
-* tail, fifteen units for 30 ua, steered between the pairs
-* 15 ua a device gives 210 to 240 us in moderate inversion, and keeps the 50 mv error
-* of a fast rise at ss_cold out of the pairs' compression
+* tail, eleven units for 22 ua, steered between the pairs
+* sets the loop's unity gain near 1.3 mhz at tt; more lowers the margin when cold
 xpt00 sp ibg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xpt01 sp ibg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xpt02 sp ibg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
@@ -27,7 +27,6 @@ xpt07 sp ibg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=
 xpt08 sp ibg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xpt09 sp ibg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xpt10 sp ibg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xpt11 sp ibg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * cascode reference: one unit (2 ua) into a long nmos diode
 xpr0 vref ibg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
@@ -47,8 +46,8 @@ xpb d1 vfb sp vdd sky130_fd_pr__pfet_01v8_lvt w=170 l=0.5 as=49.3 ad=49.3 ps=340
 * steering device: twice a pair device, so half the tail moves when vsel = vfb = vsteer
 xps ns vsteer sp vdd sky130_fd_pr__pfet_01v8_lvt w=340 l=0.5 as=98.6 ad=98.6 ps=680.6 pd=680.6
 
-* steered current into the nmos tail at 3:2, 4/1 units: the nmos pair has more gm per ua,
-* so 20 ua there matches the pmos pair's gm at 30 ua
+* steered current into the nmos tail at 5:4, 4/1 units: the nmos pair has more gm per ua,
+* and 4:5 keeps gm at the top of the range above its value at 0.5 v for the 700 mv peak
 xnt0 ns ns vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xnt1 ns ns vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xnt2 ns ns vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
@@ -64,13 +63,13 @@ xna d2 vsel sn vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 as=11.6 ad=11.6 ps=80.
 xnb pb vfb sn vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 as=11.6 ad=11.6 ps=80.6 pd=80.6
 
 * nmos pair's difference at d2: ina pulled, inb pushed back by a 1:1 pmos mirror,
-* plus a standing 6 ua (i0) pulled by twelve nmos copies of a long pmos unit's current,
+* plus a standing i0 of about 2.7 ua pulled by four nmos copies of the reference below,
 * so d2 and d1 stay low-impedance at rest
-* lvt 8/2: low vsg keeps the pair's drains 0.2 v above sn at 1.2 v in; both drains sit
-* one vsg below vdd, so the copy is exact
+* lvt 4/1: low vsg keeps the pair's drains above sn at 1.2 v in, with little gate area on d2
 xmb0 pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xmb1 d2 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-* i0 reference: three 1/4 pmos units (1.5 ua) into three 1/4 nmos diodes
+
+* i0 reference: three 1/4 pmos units (about 1.9 ua) into three 1/4 nmos diodes
 * three rather than one cut the reference's noise in i0 by 40 percent
 xpi0 vi ibg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xpi1 vi ibg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -93,15 +92,17 @@ xfa0 da da vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 as=4.64 ad=4.64 ps=32.6 
 xfa1 d1 da vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 as=4.64 ad=4.64 ps=32.6 pd=32.6
 
 * d1 = i0 + ipb - ipa + ina - inb, rectified; mirrored 1:1 through a low-voltage cascode into x
-* lvt 8/1: at rest (i0, 6 ua) near the current density of da (15 ua on 16/1), so both pair
-* drains sit within a few mv; the 8/0.5 cascodes on vref hold both mirror drains at one voltage
+* lvt 4/0.5, small for a fast pole at d1 now that i0 is low; the 4/0.5 cascodes on vref hold
+* both mirror drains at one voltage and keep x light
 xo10 c0 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xo11 d1 vref c0 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xo12 c1 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xc1 x vref c1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58
 
-* i0 returned to x by twelve long pmos units like the one that sets it, so the sink into x
-* is the pairs' difference alone; 1/4 units keep x's conductance far below m1's 0.5 us at rest
+* i0 returned to x by four long pmos units like the ones that set it, so the sink into x
+* is the pairs' difference alone; a larger i0 put the units out of saturation at 85 c,
+* where x rests less than 0.3 v below vdd, and their conductance took the loop's gain
+* the stacked pair adds half a unit against the gate's imbalance at rest, about +0.3 ua at tt
 xpx00 x ibg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xpx01 x ibg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xpx02 x ibg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 as=0.29 ad=0.29 ps=2.58 pd=2.58

@@ -1,7 +1,8 @@
 .subckt medhold_mirror vdd vss x hold ka rsth ibk
 
 * diode m1, ten units
-* 0.8/0.25 units keep x above 0.45 v at 15 ua (ss, 1.62 v, -40 c) and add 6 ff to x at rest
+* 1.12/0.35 units keep x at 0.5 v or more at the peak slew current (ss, 1.62 v, -40 c);
+* 0.25 um left m2's barrier lowering setting the ratio at rest near 7, least when cold
 xm1a x x vdd vdd sky130_fd_pr__pfet_01v8 w=1.12 l=0.35 as=0.17 ad=0.17 ps=1.12 pd=1.12
 xm1b x x vdd vdd sky130_fd_pr__pfet_01v8 w=1.12 l=0.35 as=0.17 ad=0.17 ps=1.12 pd=1.12
 xm1c x x vdd vdd sky130_fd_pr__pfet_01v8 w=1.12 l=0.35 as=0.17 ad=0.17 ps=1.12 pd=1.12

@@ -72,3 +72,68 @@ The plan was reviewed before any circuit was drawn, by reading and hand calculat
      - wrong held value
      - Rise sets the arm flag only while stop is low, and the armed flag reaches the set gate about 25 ns late, so that a stop still falling as rise arms cannot set the latch.
      - func bench (pulse p7 arrives while vout sits 3 mV above vin after a fast baseline drop), every corner
+
+Review of the first cut
+-----------------------
+
+The first cut met every locked row at tt, ss_cold and ff_hot on the schematic. Running single benches at crossings of the specification's ranges (``signoff sim signoff/medhold.toml BENCH --corner C --at ...``) and reading the cells found F1 to F5. The changes that followed alter the loop's quantities (Gm, k at rest, Cx and the gate's tail), so the specification and the changed plan went to a reviewer who had no part in them and who ran its own decks on the candidate cells; R13 to R17 are its findings. The crossings and the aims for margin are tabulated in corners.rst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - Loop phase margin 40.5 degrees at ff, -40 C and 1.98 V with 0.5 V in, and 45 to 47 degrees at other cold crossings. Two causes. M2's drain-induced barrier lowering made the mirror ratio at rest near 7 instead of 10, least when cold, so M1 carried little current and the loop's unity gain was high. At ss_cold and 0.8 to 0.9 V the standard-Vt input selector was nearly off, which put a pole near 2 MHz in the gate's transconductance.
+     - fails loop_stability at a crossing
+     - Mirror units 1.12/0.35 um instead of 0.8/0.25 um (same W/L), LVT selector devices, tail 24 uA. Failure notes mirror_dibl_cold and gate_selector_dead_zone.
+     - row loop_stability_cold (loop bench at ff_hot with temp -40), row loop_stability_mismatch (20 samples there), loop bench at the ten crossings (corners.rst)
+   * - F2
+     - At ff_hot the loop's unity gain at rest was 0.28 to 0.38 MHz against 1.1 to 1.9 MHz elsewhere. x rests 0.29 V below vdd there, so the PMOS units that return I0 to x left saturation and took three quarters of the gate's signal current.
+     - margin, and a slow loop at rest
+     - I0 from 6 uA to about 2.7 uA (four return units and a stacked pair), so the return's conductance at x is a fraction of M1's. Failure note core_mirror_gain_hot.
+     - loop bench (unity gain at rest at every corner and crossing), core bench
+   * - F3
+     - 150.4 uW on transistors at tt left 9.6 uW for a sequencer of about 12 uW. The gate drew about 61 uA.
+     - channel over its power limit with its logic
+     - Tail 24 uA, I0 about 2.7 uA, gate about 45 uA at the baseline. The power bench now also averages a whole 700 mV event cycle.
+     - power bench (row power)
+   * - F4
+     - Thin margins at the worst corner: buffer 65.9 degrees at ff_hot and 63.6 at ff, -40 C; loop 52 degrees; pedestal -5.70 mV and INL -2.65 mV at ss_cold.
+     - margin
+     - Buffer Miller capacitor 0.30 pF instead of 0.27 pF. The other changes are those of F1 to F3. Aims missed after three or more attempts are recorded with their best figures in corners.rst.
+     - rows at every corner, loop and buf benches at the crossings
+   * - F5
+     - The rise persistence of about 400 ns against about 0.8 us of rise for a 10 mV pulse at ff_hot had not been tried with mismatch.
+     - missed small pulses in part of production
+     - None needed if the row holds.
+     - row small_pulse_mismatch (mc bench, 10 mV pulse, 20 samples at ff_hot)
+   * - R13
+     - With a steady input at the top of the range the steered NMOS tail adds about 19 uA: at tt the channel draws 113 uW at 0.5 V in and 152 uW at 1.2 V. With the sequencer's 12 uW estimate that is over 160 uW. The power bench averaged the baseline and a hold only.
+     - power limit in a state that the bench did not visit
+     - The input is a pulse train on a 0.5 V baseline, so the channel sits at the top of the range only near a peak. The power bench now also averages one whole 700 mV event, from its start to the next track (120.7 uW at tt), and the row takes the worst of its three windows. The steady 1.2 V figure is given in corners.rst.
+     - power bench (row power), reviewer's operating-point deck over 0.5 to 1.2 V
+   * - R14
+     - The gate's imbalance at rest changes with the input level, -435 to +570 nA at ss_cold and +93 to +920 nA at ff, 85 C, 1.62 V, so the loop offset runs from -2.5 to +5.8 mV against a budget of 1 mV. INL is -2.38 mV at that crossing and 2.46 mV at ss_cold.
+     - margin (rows met)
+     - Longer pair-load mirrors (8/2 instead of 4/1) were tried and moved the imbalance by under 10 percent. The remainder comes from the NMOS pair and its loads at unequal drain voltages near the top of the range. INL's aim of 2.1 mV stays missed, with its best figure in corners.rst.
+     - sweep (rows pedestal, inl), gate bench at ss_cold and the crossings
+   * - R15
+     - At ss_cold tau = k Ch/Gm is 116 to 128 ns against 100 ns in the plan, and the gate is near its 17.8 uA limit at the steepest point of a 700 mV pulse, where vout lags by 104 mV.
+     - margin (rows met)
+     - None. The budget for the missed top at ss_cold is about 6 mV. The 700 mV pedestal there is -2.3 mV, helped by the +2.5 mV offset of R14.
+     - sweep at ss_cold (rows pedestal, inl)
+   * - R16
+     - When gate rises, the selector connects the discharged pair gates to vin, which dips by about 300 mV through the shaper's 1 kohm. When gate falls it kicks vin by +28 mV at ss_cold and +76 mV at ff_hot.
+     - disturbs a shared shaper output
+     - None in the channel. A shaper output that feeds other circuits must tolerate these steps, which fall in SETTLE and at the start of HOLD.
+     - reviewer's transient deck with a 700 mV pulse
+   * - R17
+     - I0 is 2.7 to 2.9 uA, because each 1/4 unit carries 0.62 uA, and the gate draws 45 to 47 uA at the baseline. Several comments in the cells still gave the first cut's sizes.
+     - documentation
+     - Comments and figures corrected.
+     - reading of the cells

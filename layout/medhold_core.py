@@ -14,7 +14,7 @@ DEVICES = [
     ("xtp",   "pfet_lvt", 4,     0.35, 1,    2,      "vin",   "trkb",  "vsel",  "ptail"),
     ("xsd",   "pfet",     26,    0.5,  1,    8,      "vsteer", "vsteer", "vdd", "ptail"),
     ("xpb0",  "pfet",     2,     2,    1,    1,      "ibg",   "ibg",   "vdd",   "ptail"),
-    ("xpt",   "pfet",     2,     2,    12,   1,      "sp",    "ibg",   "vdd",   "ptail"),
+    ("xpt",   "pfet",     2,     2,    11,   1,      "sp",    "ibg",   "vdd",   "ptail"),
     ("xpr0",  "pfet",     2,     2,    1,    1,      "vref",  "ibg",   "vdd",   "ptail"),
     ("xmb0",  "pfet_lvt", 4,     1,    1,    2,      "pb",    "pb",    "vdd",   "ptail"),
     ("xmb1",  "pfet_lvt", 4,     1,    1,    2,      "d2",    "pb",    "vdd",   "ptail"),
@@ -61,7 +61,7 @@ DEVICES = [
 # NAME/2 half of its fingers, NAME:K the next K fingers, and dummy:NAME is one finger of
 # NAME's size with every terminal on the rail
 ROWS = {
-    "ptail": "xip xsd xpi xpt:6 xpb0 xpt:6 xpr0 xmb0 xmb1 xmd0 xmd1 xtp",
+    "ptail": "xip xsd xpi xpt:5 xpb0 xpt:6 xpr0 xmb0 xmb1 xmd0 xmd1 xtp",
     "ppair": "dummy:xpa xpa/2 xpb/2 xpb/2 xpa/2 xps dummy:xps",
     "npair": "dummy:xna xna/2 xnb/2 xnb/2 xna/2 dummy:xna",
     "nmisc": "xin xtz xnt0 xnt5 xo11 xfa0 xfa1 xo10 xo12 xtn",

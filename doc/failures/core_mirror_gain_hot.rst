@@ -8,3 +8,5 @@ At ff_hot with 0.85 V in, the resting mirror leaves x at 1.778 V, 0.20 V below v
 The row now measures the gate's own transconductance at x, with x at the resting voltage that the core's mirror gives it and shorted to ground only for the ac step. It gives 1.07 to 1.13 at the three corners. The loss at x is a matter for the loop and is left to the loop bench on the extracted core.
 
 With the settled sizes (1.12/0.35 mirror units, four xpx units and a stacked pair), x rests 0.42 to 0.44 V below vdd at ff_hot over the three input levels (ngspice operating point on the extracted core).
+
+The fix is in the gate. I0 is now about 2.7 uA, returned by four units and a stacked pair, so the return's conductance at x falls in proportion, and the 1.12/0.35 mirror units (failure note mirror_dibl_cold) rest x lower. The loop's unity gain at rest is 1.1 to 1.8 MHz at every corner and crossing (loop bench, schematic), against 0.28 to 0.38 MHz at ff_hot before.
