@@ -110,6 +110,8 @@ LICON_PITCH = 340
 MCON_PITCH = 360
 STRAP = 260
 TRACK = 300
+SPACED_TRACK = 140
+VIA_PAD = (320, 260)
 FIRST_ABOVE = 950
 FIRST_BELOW = 400
 TRACK_PITCH = 500
@@ -122,6 +124,7 @@ RING = 420
 RING_GAP_X = 500
 RING_GAP_Y = 550
 ISLAND_GAP = 300
+HOLD_GAP = 1000
 VT_GAP = 1200
 RISER = 400
 ROW_GAP = 700
@@ -281,6 +284,10 @@ class Row:
         for island in self.islands:
             if previous is not None:
                 x += VT_GAP if vt_class(previous.model) != vt_class(island.model) else ISLAND_GAP
+                # hold and a spaced net facing each other across the gap get extra room
+                ends = {previous.columns[-1][0], island.columns[0][0]}
+                if "hold" in ends and ends & SPACED:
+                    x += HOLD_GAP - ISLAND_GAP
             island.x0 = x
             island.column_x = []
             for index, _ in enumerate(island.columns):
@@ -515,6 +522,9 @@ class Core:
                 self.hold_stack(dx + x, dy + track_y)
             else:
                 box("via1", dx + x - 75, dy + track_y - 75, dx + x + 75, dy + track_y + 75)
+            if net in SPACED:
+                box("met2", dx + x - VIA_PAD[0] // 2, dy + track_y - VIA_PAD[1] // 2,
+                    dx + x + VIA_PAD[0] // 2, dy + track_y + VIA_PAD[1] // 2)
 
         # tracks, extended later to their risers
         for (side, net), y in row.tracks.items():
@@ -524,7 +534,8 @@ class Core:
             else:
                 x0, x1 = min(xs) - 300, max(xs) + 300
             layer = "met4" if net == "hold" else "met2"
-            self.tracks.append([net, layer, dy + y, dx + x0, dx + x1, 400 if net == "hold" else TRACK, row.name])
+            height = 400 if net == "hold" else SPACED_TRACK if net in SPACED else TRACK
+            self.tracks.append([net, layer, dy + y, dx + x0, dx + x1, height, row.name])
             if net == row.rail:
                 for rx in (row.outer[0] + RING // 2, row.outer[2] - RING // 2):
                     box("via1", dx + rx - 75, dy + y - 75, dx + rx + 75, dy + y + 75)

@@ -18,6 +18,12 @@ other risers kept 2 um from the x track as well as from its straps       8.37 fF
 rail columns of the mirror row strapped upwards, away from x             8.19 fF
 island gap 0.3 um, ring gap 0.5 um, row gap 0.7 um                       8.09 fF
 first track below a row at 0.4 um instead of 0.7 um                      7.96 fF
+x track at the minimum met2 width of 0.14 um, with pads at its vias       7.80 fF
+M2's hold column 1 um from the last x column of the M1 half beside it     7.82 fF
 ======================================================================== =========
 
 Of the 7.96 fF, 5.5 fF is to vdd, mostly the n-well under the 38 um track and the M1 array, where every x gate faces a source column. The xpx units alone span 18 um of the track, because four fingers of 4 um channel lie between their outer drain columns.
+
+The last change costs 0.02 fF of track length but takes the coupling between x and hold from 0.25 fF to 0.18 fF, which the loop values at about 0.35 deg. A gap of 1.5 um gave 0.17 fF for 7.86 fF in all.
+
+Moving the x track to met3 made things worse (8.52 fF, 1.46 fF of it to vss). Magic's fringe coefficient to the well is larger for met3 than for met2 (41.0 against 37.8 aF/um per edge in the kit's tech file), and a met3 track loses the shielding that the diode bars below the mirror row give a met2 track. The 5.5 fF to vdd is about 4.1 fF in the M1 and M2 fingers, their poly bars and straps, and about 1.2 fF in the track over the n-well. Neither can change much without new device sizes or a new row order.

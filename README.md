@@ -79,7 +79,7 @@ layout/medhold_core.py draws medhold_core with klayout.db, and `make layout` wri
 
 Devices stand in rows, each inside its own tap ring (ntap in n-well on vdd, ptap on vss). Every source, drain and gate is strapped on met1 to a met2 track of its net in a channel above or below its row, and met3 risers join the tracks of one net. A diode's poly bar lies below its row, where its drain straps cross it on the way to their track. The PMOS and NMOS input pairs are ABBA quads with dummies at the row ends, the steering device xps shares the PMOS pair's source diffusion, and the mirror's ten M1 units lie five on each side of M2, with a dummy at each end. Ch is one 31.6 by 31.6 um MIM plate, bottom plate on vss, and hold runs on met4 from M2 and the keep-alive and reset switches to one corner of its top plate.
 
-x is the loop's critical node, and its wiring is kept to one met2 track. The xpx units (the stacked pair xpx04 and xpx05 shares one inner column), xpu, M1 and M2 stand together in the mirror's PMOS row, and xc1 has a small row of its own beside it on the same baseline, so that the track runs straight on to its drain. That row stands over Ch and takes vss from the bottom plate. Other risers keep 2 um from the x track and its straps, and the rail columns of the mirror row strap upwards, so that nothing crosses x on its way to a rail.
+x is the loop's critical node, and its wiring is kept to one minimum-width met2 track, widened only at its vias. The xpx units (the stacked pair xpx04 and xpx05 shares one inner column), xpu, M1 and M2 stand together in the mirror's PMOS row, and xc1 has a small row of its own beside it on the same baseline, so that the track runs straight on to its drain. That row stands over Ch and takes vss from the bottom plate. Other risers keep 2 um from the x track and its straps, and the rail columns of the mirror row strap upwards, so that nothing crosses x on its way to a rail. M2's hold column stands 1 um from the last x column of the M1 half beside it, to keep the coupling between x and hold low.
 
 The cell is 81.2 by 102.4 um. signoff/core.toml judges the drawn core alone: no error in the kit's KLayout deck or in Magic's full rules, an LVS match, and one row from bench/core.sp, the gate's transconductance at 0.5, 0.85 and 1.2 V in the core, with x at the voltage that the core's own mirror gives it. Its fault (tests/faults/layout_dummy_on_x.patch) draws the mirror's right end dummy as an eleventh M1 unit, and LVS must catch it.
 
@@ -91,10 +91,10 @@ Wiring capacitance from Magic (signoff extract, tt):
 
 | node | wiring | largest coupling to a supply | largest coupling to a signal |
 |---|---|---|---|
-| x | 7.96 fF | 5.52 fF to vdd | 0.71 fF to ibg |
-| hold | 7.88 fF | 5.94 fF to vss | 0.39 fF to ibk |
+| x | 7.82 fF | 5.54 fF to vdd | 0.68 fF to ibg |
+| hold | 7.84 fF | 5.94 fF to vss | 0.39 fF to ibk |
 
-The loop loses about 1 deg of phase margin for every 2 fF on x.
+x and hold couple by 0.18 fF. The loop loses about 1 deg of phase margin for every 2 fF on x, and about 0.5 deg for every 0.1 fF between x and hold.
 
 ## Use
 
