@@ -51,8 +51,9 @@ test: setup $(BUILD)/seq/medhold_seq_check.vvp
 run: setup seq
 	$(SIGNOFF) sim signoff/medhold.toml func --corner tt
 
-signoff: setup seq
+signoff: setup seq layout
 	$(SIGNOFF) run signoff/medhold.toml
+	$(SIGNOFF) run signoff/core.toml
 
 noise: setup seq $(BUILD)/noise/noise.pwl
 	$(SIGNOFF) sim signoff/medhold.toml noise --corner tt

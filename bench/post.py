@@ -19,6 +19,9 @@ HOLD_EARLY = 0.5e-6
 SAMPLE_START = 0.5e-6
 SAMPLE_END = 1.5e-6
 MC_LIMIT_MV = 15.0
+# half of the lowest supply: a fixed level, so that a glitch during the supply ramp is not
+# taken for a hold in a run that holds nothing
+HOLD_LEVEL = 0.81
 
 
 class MeasureError(Exception):
@@ -131,7 +134,7 @@ def endpoint_inl(amplitudes, outputs):
 def events(table, pulses):
     """One record for each pulse that must be held, or MeasureError with what went wrong."""
     time, vin, vout, hold = table["time"], table["vin"], table["vout"], table["hold"]
-    holds = high_intervals(time, hold, 0.5 * float(np.max(hold)))
+    holds = high_intervals(time, hold, HOLD_LEVEL)
     wanted = [pulse for pulse in pulses if pulse[2]]
     found, problems = [], []
     for rise, fall in holds:

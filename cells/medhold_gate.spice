@@ -15,7 +15,8 @@ xip trkb trk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.
 xpb0 ibg ibg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * tail, eleven units for 22 ua, steered between the pairs
-* sets the loop's unity gain near 1.3 mhz at tt; more lowers the margin when cold
+* sets the loop's unity gain near 1.2 mhz at tt; more lowers the margin when cold,
+* less costs the 700 mv pedestal at ss_cold
 xpt00 sp ibg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xpt01 sp ibg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xpt02 sp ibg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 as=0.58 ad=0.58 ps=4.58 pd=4.58

@@ -90,7 +90,7 @@ The first cut met every locked row at tt, ss_cold and ff_hot on the schematic. R
    * - F1
      - Loop phase margin 40.5 degrees at ff, -40 C and 1.98 V with 0.5 V in, and 45 to 47 degrees at other cold crossings. Two causes. M2's drain-induced barrier lowering made the mirror ratio at rest near 7 instead of 10, least when cold, so M1 carried little current and the loop's unity gain was high. At ss_cold and 0.8 to 0.9 V the standard-Vt input selector was nearly off, which put a pole near 2 MHz in the gate's transconductance.
      - fails loop_stability at a crossing
-     - Mirror units 1.12/0.35 um instead of 0.8/0.25 um (same W/L), LVT selector devices, tail 24 uA. Failure notes mirror_dibl_cold and gate_selector_dead_zone.
+     - Mirror units 1.12/0.35 um instead of 0.8/0.25 um (same W/L), LVT selector devices, tail 22 uA. Failure notes mirror_dibl_cold and gate_selector_dead_zone. The crossing reaches 51.8 degrees on the schematic but 44.3 on the extracted core, so its row stays open with that figure. Mismatch takes the worst sample to 31.9 degrees (see corners.rst).
      - row loop_stability_cold (loop bench at ff_hot with temp -40), row loop_stability_mismatch (20 samples there), loop bench at the ten crossings (corners.rst)
    * - F2
      - At ff_hot the loop's unity gain at rest was 0.28 to 0.38 MHz against 1.1 to 1.9 MHz elsewhere. x rests 0.29 V below vdd there, so the PMOS units that return I0 to x left saturation and took three quarters of the gate's signal current.
@@ -100,7 +100,7 @@ The first cut met every locked row at tt, ss_cold and ff_hot on the schematic. R
    * - F3
      - 150.4 uW on transistors at tt left 9.6 uW for a sequencer of about 12 uW. The gate drew about 61 uA.
      - channel over its power limit with its logic
-     - Tail 24 uA, I0 about 2.7 uA, gate about 45 uA at the baseline. The power bench now also averages a whole 700 mV event cycle.
+     - Tail 22 uA, I0 about 2.7 uA, gate about 38 uA at the baseline (gate bench). The power bench now also averages a whole 700 mV event cycle. The channel draws 116.8 uW over that cycle at tt on the extracted core.
      - power bench (row power)
    * - F4
      - Thin margins at the worst corner: buffer 65.9 degrees at ff_hot and 63.6 at ff, -40 C; loop 52 degrees; pedestal -5.70 mV and INL -2.65 mV at ss_cold.
@@ -110,12 +110,12 @@ The first cut met every locked row at tt, ss_cold and ff_hot on the schematic. R
    * - F5
      - The rise persistence of about 400 ns against about 0.8 us of rise for a 10 mV pulse at ff_hot had not been tried with mismatch.
      - missed small pulses in part of production
-     - None needed if the row holds.
+     - Not yet fixed. The row finds 3 of 20 samples that hold no 10 mV pulse at ff_hot, because rise lasts less than the persistence where the single M2 unit's mismatch moves the mirror ratio against the rise reference. The row stays open with that figure.
      - row small_pulse_mismatch (mc bench, 10 mV pulse, 20 samples at ff_hot)
    * - R13
      - With a steady input at the top of the range the steered NMOS tail adds about 19 uA: at tt the channel draws 113 uW at 0.5 V in and 152 uW at 1.2 V. With the sequencer's 12 uW estimate that is over 160 uW. The power bench averaged the baseline and a hold only.
      - power limit in a state that the bench did not visit
-     - The input is a pulse train on a 0.5 V baseline, so the channel sits at the top of the range only near a peak. The power bench now also averages one whole 700 mV event, from its start to the next track (120.7 uW at tt), and the row takes the worst of its three windows. The steady 1.2 V figure is given in corners.rst.
+     - The input is a pulse train on a 0.5 V baseline, so the channel sits at the top of the range only near a peak. The power bench now also averages one whole 700 mV event, from its start to the next track (116.8 uW at tt on the extracted core), and the row takes the worst of its three windows. The steady 1.2 V figure is given in corners.rst.
      - power bench (row power), reviewer's operating-point deck over 0.5 to 1.2 V
    * - R14
      - The gate's imbalance at rest changes with the input level, -435 to +570 nA at ss_cold and +93 to +920 nA at ff, 85 C, 1.62 V, so the loop offset runs from -2.5 to +5.8 mV against a budget of 1 mV. INL is -2.38 mV at that crossing and 2.46 mV at ss_cold.

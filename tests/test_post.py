@@ -99,6 +99,17 @@ def test_mc_sample_with_a_wrong_hold_scores_zero(capsys):
     assert capsys.readouterr().out.splitlines()[-1] == "ped_ok = 0"
 
 
+def test_ramp_glitch_is_no_hold(capsys):
+    pulses = [(10e-6, 0.01, 1)]
+    table = channel(pulses, [0.0])
+    table["hold"][:] = 0.0
+    table["hold"][(table["time"] > 0.1e-6) & (table["time"] < 0.3e-6)] = 0.22
+    post.report_mc(table, pulses)
+    out = capsys.readouterr().out
+    assert "gave 0 holds" in out and "belongs to no pulse" not in out
+    assert "ped_ok = 0" in out
+
+
 def test_garbled_and_missing_inputs_fail(tmp_path):
     with pytest.raises(post.MeasureError):
         post.read_table(CASES / "garbled.dat")

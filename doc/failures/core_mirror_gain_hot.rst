@@ -9,4 +9,4 @@ The row now measures the gate's own transconductance at x, with x at the resting
 
 With the settled sizes (1.12/0.35 mirror units, four xpx units and a stacked pair), x rests 0.42 to 0.44 V below vdd at ff_hot over the three input levels (ngspice operating point on the extracted core).
 
-The fix is in the gate. I0 is now about 2.7 uA, returned by four units and a stacked pair, so the return's conductance at x falls in proportion, and the 1.12/0.35 mirror units (failure note mirror_dibl_cold) rest x lower. The loop's unity gain at rest is 1.1 to 1.8 MHz at every corner and crossing (loop bench, schematic), against 0.28 to 0.38 MHz at ff_hot before.
+The fix is in the gate. I0 is now about 2.7 uA, returned by four units and a stacked pair, so the return's conductance at x falls in proportion, and the 1.12/0.35 mirror units (failure note mirror_dibl_cold) rest x lower. The loop's unity gain at rest is 0.83 to 1.60 MHz at every corner and crossing (loop bench, extracted core, doc/corners.rst), against 0.28 to 0.38 MHz at ff_hot before.

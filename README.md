@@ -20,7 +20,7 @@ The hold loop is a rectifying current mirror with a dynamic keep-alive. While th
 
 | block | file | what it is |
 |---|---|---|
-| medhold_gate | cells/medhold_gate.spice | input selector and constant-Gm gate: LVT PMOS and NMOS pairs on one steered 30 uA tail, difference formed at two diode nodes, cascoded sink into x |
+| medhold_gate | cells/medhold_gate.spice | input selector and constant-Gm gate: LVT PMOS and NMOS pairs on one steered 22 uA tail, difference formed at two diode nodes, cascoded sink into x |
 | medhold_mirror | cells/medhold_mirror.spice | standard-Vt PMOS mirror 10:1, keep-alive sink switched by ka, reset stack, pull-up of x |
 | medhold_core | cells/medhold_core.spice | gate, mirror and the 2.02 pF MIM hold capacitor |
 | medhold_buf | cells/medhold_buf.spice | unity-gain buffer, constant-gm complementary input, class-A output, Miller compensated |
@@ -32,44 +32,31 @@ The hold loop is a rectifying current mirror with a dynamic keep-alive. While th
 
 ## Results
 
-Every figure below is from the schematic with junction areas and estimated wire loads (the channel's configuration does not use the drawn core yet), made by `signoff run signoff/medhold.toml` on the tree that carries this README. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C).
+The figures below are from `signoff run signoff/medhold.toml` on the tree that carries this README. medhold_core is simulated from its extracted layout (Magic, capacitance only), and the buffer, comparator, latch and bias from their schematics with junction areas and estimated wire loads. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). Rows marked schematic core repeat a bench on the core's schematic, which carries no wiring since the core is drawn (`signoff sim signoff/medhold.toml BENCH --schematic`).
 
-| row | limit | tt | ss_cold | ff_hot | bench |
-|---|---|---|---|---|---|
-| function_tt, held minus peak, worst | ±8 mV | 0.62 mV | | | func |
-| function, held minus peak, worst | ±8 mV | 0.62 mV | -4.10 mV | 1.93 mV | func |
-| pedestal, 10 to 700 mV, worst | ±8 mV | -1.01 mV | -5.70 mV | 1.97 mV | sweep |
-| inl, endpoint fit | ±3.5 mV | -1.14 mV | -2.65 mV | 1.16 mV | sweep |
-| pedestal_mismatch, share within 15 mV | at least 0.95 | | 1.00 (40 of 40) | | mc |
-| droop at 85 C, 1.62 and 1.98 V | 50 uV/us | 0.58, 0.32 uV/us | 0.73, 0.54 uV/us | 0.08, 0.37 uV/us | droop |
-| pileup shift | 1 mV | 0.00 mV | 0.00 mV | 0.00 mV | pileup |
-| power, worst of tracking and holding | 160 uW | 150.4 uW | | | power |
-| loop_stability, phase margin | at least 45 deg | 52.4 deg | 52.1 deg | 84.0 deg | loop |
-| buffer_stability, phase margin | at least 60 deg | 77.1 deg | 93.0 deg | 65.9 deg | buf |
-| pedestal_typical_stretch | ±3 mV | -1.01 mV | | | sweep |
-| droop_stretch | 10 uV/us | 0.58 uV/us | 0.73 uV/us | 0.37 uV/us | droop |
+| row | limit | tt | ss_cold | ff_hot | netlist | bench |
+|---|---|---|---|---|---|---|
+| function_tt, held minus peak, worst | ±8 mV | -2.14 mV | | | extracted core | func |
+| function, held minus peak, worst | ±8 mV | -2.14 mV | -5.26 mV | -2.04 mV | extracted core | func |
+| pedestal, 10 to 700 mV, worst | ±8 mV | -2.28 mV | -5.27 mV | -2.01 mV | extracted core | sweep |
+| pedestal, schematic core | ±8 mV | -2.24 mV | -3.71 mV | | schematic | sweep |
+| inl, endpoint fit | ±3.5 mV | -1.51 mV | 2.995 mV | 0.29 mV | extracted core | sweep |
+| inl, schematic core | ±3.5 mV | -1.49 mV | 2.72 mV | | schematic | sweep |
+| pedestal_mismatch, share within 15 mV | at least 0.95 | | 1.00 (40 of 40) | | extracted core | mc |
+| droop at 85 C, 1.62 and 1.98 V | 50 uV/us | 1.06, 0.88 uV/us | 0.95, 0.79 uV/us | 1.18, 0.98 uV/us | extracted core | droop |
+| pileup shift | 1 mV | 0.00 mV | 0.00 mV | 0.00 mV | extracted core | pileup |
+| power, worst of tracking, holding and a 700 mV event | 160 uW | 116.8 uW | | | extracted core | power |
+| loop_stability, phase margin | at least 45 deg | 50.8 deg | 52.7 deg | 55.0 deg | extracted core | loop |
+| loop_stability, schematic core | at least 45 deg | 57.3 deg | 59.3 deg | 61.3 deg | schematic | loop |
+| buffer_stability, phase margin | at least 60 deg | 80.9 deg | 96.9 deg | 69.8 deg | schematic | buf |
+| loop_stability_cold (ff, -40 C, 1.98 V) | at least 45 deg | | | 44.3 deg, open | extracted core | loop |
+| loop_stability_cold, schematic core | at least 45 deg | | | 51.8 deg | schematic | loop |
+| loop_stability_mismatch (same crossing, 20 samples) | at least 45 deg | | | worst 31.9 deg, 13 below, open | extracted core | loop |
+| small_pulse_mismatch (10 mV, 20 samples) | ±15 mV | | | 3 samples hold nothing, open | extracted core | mc |
+| pedestal_typical_stretch | ±3 mV | -2.28 mV | | | extracted core | sweep |
+| droop_stretch | 10 uV/us | 1.06 uV/us | 0.95 uV/us | 1.18 uV/us | extracted core | droop |
 
-The droop row names the extracted core, so its figures stand for the schematic only until the core is drawn. The rows of the real-number model, the sequencer's own bench and its flow have no bench yet. All of these are listed in signoff/pending, with the other parts still to be built.
-
-### First-cut figures at tt against the budgets
-
-| quantity | budget | first cut at tt | run |
-|---|---|---|---|
-| pedestal, systematic | 6.5 mV, worst corner | -1.01 mV (-5.70 mV at ss_cold) | signoff run, sweep |
-| INL | ±3.5 mV | -1.14 mV | signoff run, sweep |
-| power, analog | 126 uW (70 uA) | 150.4 uW (84 uA) | signoff run, power |
-| gate current | 36 uA | about 61 uA | gate bench at tt |
-| gate Gm over 0.5 to 1.2 V | 200 uS, max/min at most 1.3 | 212 to 240 uS, 1.13 | gate bench at tt |
-| loop unity gain | 1.6 MHz | 1.12 to 1.32 MHz | signoff run, loop |
-| loop phase margin | at least 45 deg | 52.4 deg | signoff run, loop |
-| buffer unity gain | 5 times the loop's, 8 MHz | 10.3 to 12.2 MHz | signoff sim buf at tt |
-| buffer phase margin | at least 60 deg | 77.1 deg | signoff run, buf |
-| droop at 85 C, schematic | 15 pA, 7.4 uV/us | 0.58 uV/us | signoff run, droop |
-| pedestal spread from mismatch, 1 sigma at ss_cold | 4 mV (gate alone) | 3.2 mV over 40 samples (every block), -9.1 to 5.3 mV | signoff run, mc |
-
-The gate draws about 25 uA more than its budget. Its pairs run in moderate inversion, so a 30 uA tail is needed for 200 uS and for a linear response to the 50 mV error of a fast rise at ss_cold, and a standing 6 uA keeps its summing nodes fast (doc/failures explains each step). The power row holds with 9.6 uW to spare, less than the 12 uW that the sequencer is expected to take (an estimate, until its flow reports), so the channel's current must come down before the logic's power is added.
-
-The noise bench (`make noise`, no row) runs 200 us of tracking with 0.3 mV rms of CR-RC⁴ shaper noise and then 200 us with white noise that stands for the channel's own added. No hold fired at tt, ss_cold or ff_hot. The channel's own noise had armed the latch before the comparator's 400 ns persistence filter was added. doc/noise.rst gives the figures and the .noise estimate.
+Every locked transistor row is met at every corner on the extracted core. The three rows of the project's own at the bottom of the open list are not met, and signoff/pending carries each with its figure: the loop's margin at fast process and -40 C loses about 8 degrees to the drawn core, and the mirror ratio at rest rests on a single M2 unit whose mismatch moves both the loop's margin and the arming of the smallest pulse. The rows of the real-number model, the sequencer's own bench and its flow have no bench yet. doc/corners.rst gives the crossings of the specification's ranges and the margins against the aims.
 
 ## Layout
 
@@ -85,7 +72,7 @@ The cell is 81.2 by 102.4 um. signoff/core.toml judges the drawn core alone: no 
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| core_gm_ratio, largest over smallest transconductance | at most 1.3 | 1.142 | 1.112 | 1.206 |
+| core_gm_ratio, largest over smallest transconductance | at most 1.3 | 1.137 | 1.107 | 1.199 |
 
 Wiring capacitance from Magic (signoff extract, tt):
 
@@ -108,11 +95,12 @@ Run the tests (measurement scripts, noise generator, the sequencer's Icarus chec
 
     make test
 
-`make signoff` runs every check at every corner, as CI does (.ci/run), and `make noise` runs the two noise benches. Decks are in bench/, and `signoff sim signoff/medhold.toml BENCH --corner tt` runs one of them.
+`make signoff` runs every check at every corner on both configurations (signoff/medhold.toml and signoff/core.toml), as CI does (.ci/run), and `make noise` runs the two noise benches. bench/crossings.toml adds the crossings of the specification's ranges as corners for single runs outside CI (`signoff sim bench/crossings.toml BENCH --corner NAME --samples 0`). Decks are in bench/, and `signoff sim signoff/medhold.toml BENCH --corner tt` runs one of them.
 
 ## Documents
 
-- doc/design_review.rst: the review of the plan (R1 to R12) and the run that covers each finding
+- doc/design_review.rst: the review of the plan (R1 to R12), of the first cut (F1 to F5) and of the changed core (R13 to R17), with the run that covers each finding
+- doc/corners.rst: the crossings of the specification's ranges, the margins against their aims, and the mismatch spreads
 - doc/noise.rst: baseline noise and the channel's own noise
 - doc/failures/: one note for each design failure met, with its cause and fix
 - doc/medhold_core_layout.png: the drawn core, made by layout/medhold_core.py
