@@ -178,3 +178,8 @@ Weighted by the shaper's noise shape, the channel's input-referred noise is 16 u
 At the output the picture is different. Of the 217 uV rms at vout between 10 kHz and 10 MHz, only 42 uV lies below 1 MHz. The rest is near the loop's unity-gain frequency, where the closed loop peaks. A breakdown of an earlier run of the same bench put about half of it in the loads of the buffer's input stage. At the mirror gate x the same noise is 64 mV rms, 14 mV of it below 1 MHz. That is of the order of the swing of x from rest to either comparator threshold, which is why the channel's own noise reached the arm threshold before the persistence filter. The .noise figures are a linear estimate around the resting point, and the white noise of the transient's second half is an estimate of the same noise.
 
 The noise_ac bench was run at tt only.
+
+Settled core
+------------
+
+With the settled core (extracted, the other blocks as schematics), ``signoff sim signoff/medhold.toml noise --corner tt,ff_hot --samples 0`` gave no hold with the shaper noise alone at either corner. With the channel's own white noise added, tt gave 4 rise edges and 2 holds in 200 us, and ff_hot none. The comparator's rise threshold fell from 5.1 to 4.4 times the resting current with the new mirror units, and the loop's own noise now passes the 400 ns persistence at tt. This is not fixed yet and stands in signoff/pending. The table above is from the first cut.
