@@ -32,8 +32,8 @@ $(BUILD)/seq/medhold_seq_check.vvp: tests/seq/medhold_seq_check.sv rtl/medhold_s
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -Wno-timescale -o $@ $^
 
-# the white part is the channel's own input-referred density at tt (noise_ac, in_density_nv)
-DEVICE_NOISE_NV ?= 48
+# the white part is the channel's largest input-referred density over the three corners (noise_ac, in_density_nv)
+DEVICE_NOISE_NV ?= 31
 
 $(BUILD)/noise/noise.pwl: bench/noise_pwl.py Makefile
 	@mkdir -p $(@D)

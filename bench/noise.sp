@@ -28,8 +28,11 @@ xlogic vdd 0 rst_n pk stop gate reset hold medhold_logic
 
 .control
 set num_threads=1
-save v(vsh) v(hold) v(pk) v(reset) v(stop) v(xdut.rise)
-tran 2n 417u 0 20n
+save v(vsh) v(hold) v(pk) v(reset) v(stop) v(xdut.rise) v(xdut.xlatch.pkset)
+
+* a step longer than the logic's edges once let newton settle the peak latch in its other state
+* with both of its inputs low, so the step is held to a few times the edges' own length
+tran 2n 417u 0 4n
 
 * start of TRACK after the power-up reset
 let t_track = -1
@@ -82,6 +85,17 @@ let pk_up = pk_high[1,points - 1] gt pk_high[0,points - 2]
 let reset_up = reset_high[1,points - 1] gt reset_high[0,points - 2]
 let stop_up = stop_high[1,points - 1] gt stop_high[0,points - 2]
 let rise_up = rise_high[1,points - 1] gt rise_high[0,points - 2]
+let set_high = v(xdut.xlatch.pkset) gt half
+let set_up = set_high[1,points - 1] gt set_high[0,points - 2]
+
+* every pk must come from the peak latch's set input
+let after_track = edge_time gt t_track
+let pk_all = floor(mean(pk_up and after_track)*(points - 1) + 0.5)
+let set_all = floor(mean(set_up and after_track)*(points - 1) + 0.5)
+if pk_all > set_all
+  echo Error: noise: $&pk_all pk edges against $&set_all of the latch's set input, a numerical fault
+  quit 1
+end
 
 * counts over the 200 us of shaper noise
 let inside = (edge_time gt t_track) and (edge_time lt t_end)
