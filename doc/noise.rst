@@ -147,7 +147,7 @@ The figures are from the settled core, extracted, with the other blocks as schem
      - 0, 0, 0
      - 88
 
-noise_rms_mv was 0.285 and device_rms_mv 0.337 in every run. Two runs of the same deck at tt and at tt_cold with 48 nV/sqrt(Hz) of white noise instead, made from a copy of the deck that read a second noise file and held the step to 2 ns, also gave no rise edge, pk or hold in either window.
+noise_rms_mv was 0.285 and device_rms_mv 0.337 in every run. A copy of the deck that read a noise file with 48 nV/sqrt(Hz) of white noise and held the step to 2 ns, run at tt and at tt_cold, also gave no rise edge, pk or hold in either window.
 
 Before the step was limited, the same benches gave holds at tt with 48 nV/sqrt(Hz) and at tt_cold with 31 nV/sqrt(Hz), and the counts changed between runs of one deck. The one hold that was traced (tt_cold, 299.23 us) came from the peak latch changing state within one long step (doc/failures/noise_bench_latch_step.rst).
 
