@@ -7,7 +7,7 @@ BUILD    := build
 
 SEQ_SOURCES := rtl/medhold_seq_cosim.sv rtl/medhold_seq.sv
 
-.PHONY: all seq layout layout-picture setup test run signoff noise clean
+.PHONY: all seq layout layout-picture setup test run signoff noise model-params model-runs droop-map plots-runs plots clean
 
 all: seq layout $(BUILD)/noise/noise.pwl
 
@@ -58,6 +58,43 @@ signoff: setup seq layout
 noise: setup seq $(BUILD)/noise/noise.pwl
 	$(SIGNOFF) sim signoff/medhold.toml noise --corner tt
 	$(SIGNOFF) sim signoff/medhold.toml noise_ac --corner tt
+
+# records too long for CI, at each corner; their results are recorded in doc/datasheet.rst
+CORNERS := tt ss_cold ff_hot
+CORNER_SUPPLIES := tt:1.8 ss_cold:1.62 ff_hot:1.98
+JOBS ?= 2
+
+# the sequencer bench's model parameters, from the model bench's block runs at tt
+model-params: setup seq layout
+	$(SIGNOFF) sim signoff/medhold.toml model --corner tt --out $(BUILD)/model/params
+	{ echo "# written by make model-params from the model bench's block runs at tt, for the sequencer's bench"; \
+	  grep -v '^#' $(BUILD)/model/params/spec/model/tt/medhold_model.params; } > tests/cases/medhold_model_tt.params
+
+model-runs: setup seq layout
+	for corner in $(CORNERS); do \
+		$(SIGNOFF) sim signoff/medhold.toml model_linearity --corner $$corner --out $(BUILD)/model/linearity_$$corner || exit 1; \
+		$(SIGNOFF) sim signoff/medhold.toml model_spectrum --corner $$corner --out $(BUILD)/model/spectrum_$$corner || exit 1; \
+		$(SIGNOFF) sim signoff/medhold.toml model_noise --corner $$corner --out $(BUILD)/model/noise_$$corner || exit 1; \
+	done
+
+# droop against the held level and temperature, at each corner's own supply
+droop-map: setup seq layout
+	for pair in $(CORNER_SUPPLIES); do \
+		corner=$${pair%%:*}; \
+		$(SIGNOFF) sim signoff/medhold.toml droop --corner $$corner --at vdd=$${pair##*:} \
+			--at level=0.01,0.1,0.3,0.7 --at temp=-40,27,85 -j $(JOBS) --out $(BUILD)/droop_map/$$corner || exit 1; \
+	done
+
+plots-runs: setup seq layout model-runs droop-map
+	for corner in $(CORNERS); do \
+		$(SIGNOFF) sim signoff/medhold.toml sweep --corner $$corner --out $(BUILD)/plots/sweep_$$corner || exit 1; \
+	done
+	$(SIGNOFF) sim signoff/medhold.toml func --corner tt --out $(BUILD)/plots/func_tt
+
+# the plots are committed; remake them from the runs above
+plots:
+	$(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
+	$(PYTHON) doc/plots.py $(BUILD) doc
 
 clean:
 	rm -rf $(BUILD)

@@ -1,4 +1,4 @@
-medhold droop holding 700 mV in tester mode
+medhold droop holding a pulse's peak in tester mode, 700 mV unless level is given
 
 .include bench/stimulus.inc
 .include cells/medhold.spice
@@ -11,7 +11,9 @@ vrst rst_n_source 0 pwl(0 0 3u 0 3.005u {vdd})
 rrst rst_n_source rst_n 1k
 iib vdd ibias dc 2u
 
-bshaper vsh 0 v = 0.5 + 0.7*crrc4(time-10u)
+.param level=0.7
+.csparam level={level}
+bshaper vsh 0 v = 0.5 + level*crrc4(time-10u)
 rsh vsh vin 1k
 
 xdut vdd 0 vin vout ibias gate reset pk stop medhold
@@ -25,7 +27,7 @@ tran 2n 122u 0 20n
 meas tran hold_min min v(hold) from=15u to=122u
 meas tran v_start find v(vout) at=20u
 meas tran v_end find v(vout) at=120u
-if hold_min > 1.0
+if hold_min > 0.4 + level
   let droop_uv_us = abs(v_end - v_start)*1e6/100
   let droop_signed_uv_us = (v_end - v_start)*1e6/100
   print droop_uv_us droop_signed_uv_us
