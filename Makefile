@@ -1,13 +1,12 @@
 PYTHON   ?= python3
 PYTHON_EXE ?= python3
 IVERILOG ?= iverilog
-VVP      ?= vvp
 SIGNOFF  ?= signoff
 BUILD    := build
 
 SEQ_SOURCES := rtl/medhold_seq_cosim.sv rtl/medhold_seq.sv
 
-.PHONY: all seq layout layout-picture setup test run signoff noise clean
+.PHONY: all seq seq-bench layout layout-picture setup test run signoff noise clean
 
 all: seq layout $(BUILD)/noise/noise.pwl
 
@@ -28,9 +27,10 @@ $(BUILD)/layout/medhold_core.gds: layout/medhold_core.py
 layout-picture: layout/medhold_core.py
 	$(PYTHON_EXE) layout/medhold_core.py $(BUILD)/layout/medhold_core.gds --png doc/medhold_core_layout.png
 
-$(BUILD)/seq/medhold_seq_check.vvp: tests/seq/medhold_seq_check.sv rtl/medhold_seq.sv
-	@mkdir -p $(@D)
-	$(IVERILOG) -g2012 -Wall -Wno-timescale -o $@ $^
+# the bench prints its failures as a figure for signoff, so a nonzero count is an error only here
+seq-bench:
+	bash bench/seq/run.sh
+	@grep -qx 'failures = 0' $(BUILD)/seq/medhold_seq_bench.log || { echo "seq-bench: the sequencer bench has failures" >&2; exit 1; }
 
 # the white part is the channel's largest input-referred density over the three corners (noise_ac, in_density_nv)
 DEVICE_NOISE_NV ?= 31
@@ -43,9 +43,9 @@ $(BUILD)/noise/noise.pwl: bench/noise_pwl.py Makefile
 setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
-test: setup $(BUILD)/seq/medhold_seq_check.vvp
+test: setup
 	$(PYTHON) -m pytest -q tests
-	$(VVP) -n $(BUILD)/seq/medhold_seq_check.vvp
+	$(MAKE) seq-bench
 	yosys -q -p 'read_slang rtl/medhold_seq.sv; synth -top medhold_seq; check -assert'
 
 run: setup seq

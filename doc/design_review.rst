@@ -31,7 +31,7 @@ The plan was reviewed before any circuit was drawn, by reading and hand calculat
      - A 700 mV pulse 0 to 4 us into a normal hold leaves vout far above vin when TRACK starts. Stop is high, the latch sets at once, and a value from the tail goes to the ADC.
      - false events
      - Stop high as reset falls also arms the latch, so pk comes within a clock. The sequencer discards a pk seen in the first 20 clocks of TRACK and starts a new reset.
-     - func bench (pulse p3, 1 us before a hold ends, must give no hold), cosim bench and the Icarus check of the sequencer (discard)
+     - func bench (pulse p3, 1 us before a hold ends, must give no hold), cosim bench and the sequencer testbench (discard window at TRACK clocks 19, 20 and 21)
    * - R5
      - A 40-clock normal hold ends before the pile-up pulse arrives 5 us into it, so that pulse is tracked and held instead.
      - fails pileup
@@ -41,7 +41,7 @@ The plan was reviewed before any circuit was drawn, by reading and hand calculat
      - Tester count 0 is undefined, and counts under 30 end the hold on a 700 mV tail, which is then held again.
      - tester sequence breaks
      - The tester hold lasts the larger of count and 100 clocks.
-     - Icarus check of the sequencer (counts 0, 1, 300 and 65535), cosim bench (count 300)
+     - sequencer testbench (counts 0, 1, 100, 300 and 65535), cosim bench (count 300)
    * - R7
      - A small, long standard-Vt mirror output leaves x near 0.11 V at 1 uA at ss_cold and 1.62 V, so the 700 mV peak is missed by hundreds of mV. An LVT mirror instead leaks 0.1 to 0.2 nA at ff_hot.
      - fails pedestal or droop
@@ -66,7 +66,7 @@ The plan was reviewed before any circuit was drawn, by reading and hand calculat
      - A pulse that peaks just before reset falls leaves the mirror current between a quarter and five times rest at that moment. Rise is low and stop is not yet high, so nothing arms the latch and the stop that follows is ignored. vout stays near the peak and falls at Ik/Ch, and every smaller pulse is lost for up to 700 us.
      - channel blind for hundreds of microseconds
      - The channel brings stop out to the sequencer, which synchronises it and returns from TRACK to CLEAR when stop stays high for 100 clocks without pk.
-     - func bench (p5 starts 2.1 us and p8 2.0 us before a settle ends, so that p8 peaks as reset falls, and the 100 mV pulses p6 and p9 after them must be held), Icarus check and cosim bench (stop time-out)
+     - func bench (p5 starts 2.1 us and p8 2.0 us before a settle ends, so that p8 peaks as reset falls, and the 100 mV pulses p6 and p9 after them must be held), sequencer testbench and cosim bench (stop time-out)
    * - R12
      - After baseline noise leaves vout a millivolt above vin, the mirror is off and stop is high when a pulse arrives. x falls through the stop and rise thresholds within about 35 ns. If stop releases later than rise asserts, the latch arms and sets at once and holds a few millivolts.
      - wrong held value

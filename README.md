@@ -56,7 +56,7 @@ The figures below are from `signoff run signoff/medhold.toml` on the tree that c
 | pedestal_typical_stretch | ±3 mV | -2.28 mV | | | extracted core | sweep |
 | droop_stretch | 10 uV/us | 1.06 uV/us | 0.95 uV/us | 1.18 uV/us | extracted core | droop |
 
-Every locked transistor row is met at every corner on the extracted core. The three rows of the project's own at the bottom of the open list are not met, and signoff/pending carries each with its figure: the loop's margin at fast process and -40 C loses about 8 degrees to the drawn core, and the mirror ratio at rest rests on a single M2 unit whose mismatch moves both the loop's margin and the arming of the smallest pulse. The rows of the real-number model, the sequencer's own bench and its flow have no bench yet. doc/corners.rst gives the crossings of the specification's ranges and the margins against the aims.
+Every locked transistor row is met at every corner on the extracted core. The three rows of the project's own at the bottom of the open list are not met, and signoff/pending carries each with its figure: the loop's margin at fast process and -40 C loses about 8 degrees to the drawn core, and the mirror ratio at rest rests on a single M2 unit whose mismatch moves both the loop's margin and the arming of the smallest pulse. The rows of the real-number model and the sequencer's flow have no bench yet. doc/corners.rst gives the crossings of the specification's ranges and the margins against the aims.
 
 ## Layout
 
@@ -91,9 +91,11 @@ Run the channel at tt, from power-up through nine pulses, and print what it held
 
     make run
 
-Run the tests (measurement scripts, noise generator, the sequencer's Icarus check and its synthesis check):
+Run the tests (measurement scripts, noise generator, the sequencer's testbench around the model and its synthesis check):
 
     make test
+
+`make seq-bench` runs the sequencer's testbench alone (bench/seq/run.sh). It drives the real-number model with CR-RC⁴ pulses, lets the model's pk and stop drive the sequencer, and checks every state length against the timing table, the held output, the discard window, the stop time-out, tester counts and asynchronous resets in every state. It prints its failures and checks as `failures = N` and `checks = M`, and signoff judges failures in the row sequencer_bench.
 
 `make signoff` runs every check at every corner on both configurations (signoff/medhold.toml and signoff/core.toml), as CI does (.ci/run), and `make noise` runs the two noise benches. bench/crossings.toml adds the crossings of the specification's ranges as corners for single runs outside CI (`signoff sim bench/crossings.toml BENCH --corner NAME --samples 0`). Decks are in bench/, and `signoff sim signoff/medhold.toml BENCH --corner tt` runs one of them.
 
