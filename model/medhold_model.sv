@@ -257,13 +257,15 @@ module medhold_model (
         last_edge = -1.0;
     end
 
-    // the steps of one clock period end before the next edge, so that no edge is missed
+    // steps fall half a step off the clock's edges, so that pk and stop never change on an
+    // edge where the sequencer samples them, and the last ends before the next edge
     always @(posedge clk) begin
         real period, dt;
         if (loaded && last_edge >= 0) begin
             period = $realtime - last_edge;
             dt = period / STEPS;
             last_edge = $realtime;
+            #(dt / 2);
             for (int n = 0; n < STEPS; n++) begin
                 step(dt * 1e-9);
                 if (n < STEPS - 1)
