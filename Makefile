@@ -7,7 +7,7 @@ BUILD    := build
 
 SEQ_SOURCES := rtl/medhold_seq_cosim.sv rtl/medhold_seq.sv
 
-.PHONY: all seq layout layout-picture setup test run signoff noise clean
+.PHONY: all seq layout layout-picture setup test run signoff noise flow clean
 
 all: seq layout $(BUILD)/noise/noise.pwl
 
@@ -58,6 +58,9 @@ signoff: setup seq layout
 noise: setup seq $(BUILD)/noise/noise.pwl
 	$(SIGNOFF) sim signoff/medhold.toml noise --corner tt
 	$(SIGNOFF) sim signoff/medhold.toml noise_ac --corner tt
+
+flow:
+	SIGNOFF_DIR=$(BUILD)/flow bash flow/run.sh
 
 clean:
 	rm -rf $(BUILD)
