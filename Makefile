@@ -6,7 +6,7 @@ BUILD    := build
 
 SEQ_SOURCES := rtl/medhold_seq_cosim.sv rtl/medhold_seq.sv
 
-.PHONY: all seq seq-bench layout layout-picture setup test run signoff noise model-params model-runs droop-map plots-runs plots clean
+.PHONY: all seq seq-bench layout layout-picture setup test run signoff noise flow model-params model-runs droop-map plots-runs plots clean
 
 all: seq layout $(BUILD)/noise/noise.pwl
 
@@ -58,6 +58,9 @@ signoff: setup seq layout
 noise: setup seq $(BUILD)/noise/noise.pwl
 	$(SIGNOFF) sim signoff/medhold.toml noise --corner tt
 	$(SIGNOFF) sim signoff/medhold.toml noise_ac --corner tt
+
+flow:
+	SIGNOFF_DIR=$(BUILD)/flow bash flow/run.sh
 
 # records too long for CI, at each corner; their results are recorded in doc/datasheet.rst
 CORNERS := tt ss_cold ff_hot
