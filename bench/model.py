@@ -321,20 +321,56 @@ def spectrum(folder):
         print(f"line_{label}_fwhm_mv = {2.3548 * found.std(ddof=1) * 1e3:.4f}")
 
 
+def resting_current(parameters):
+    """Current drawn from x at rest, where M2 gives exactly the keep-alive current."""
+    low, high = 1e-12, 1e-3
+    if not mirror_output(parameters, low) < parameters["ik"] < mirror_output(parameters, high):
+        raise BenchError("the mirror table does not reach the keep-alive current")
+    for _ in range(100):
+        middle = math.sqrt(low * high)
+        if mirror_output(parameters, middle) < parameters["ik"]:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
+def operating_point(log):
+    values = {}
+    for name in ("vx", "vrise", "vstop"):
+        found = re.search(rf"^op_{name} = (\S+)", log, re.MULTILINE)
+        if not found:
+            raise BenchError(f"the noise run printed no op_{name}")
+        values[name] = float(found.group(1))
+    return values
+
+
 def noise(folder):
     path, parameters = characterise(folder)
-    arm, stop = slopes(parameters)
     persistence = parameters["cmp_rise_delay"]
+    rest = resting_current(parameters)
+    rise, stop = parameters["cmp_rise_a"], parameters["cmp_stop_a"]
     deck(folder, "noise.sp", ())
+    point = operating_point((folder / "noise.log").read_text())
+    if not point["vrise"] < point["vx"] < point["vstop"]:
+        raise BenchError("x does not rest between the rise and stop references")
+
+    # the diode's slope from the span between the two references, which lie about equally far from rest on a log scale
+    slope = (point["vstop"] - point["vrise"]) / math.log(rise / stop)
+    gm = rest / slope
     spectrum = rice.read_spectrum(folder / "noise.dat")
-    frequency, output, referred = spectrum
-    arm_rate, stop_rate = rice.rates(spectrum, SPECTRUM_NOISE_RMS, post.PEAKING_TIME, arm, stop, persistence)
-    largest = rice.largest_rms(spectrum, post.PEAKING_TIME, arm, stop, persistence)
-    own = math.sqrt(rice.integral(frequency, output ** 2))
-    print(f"arm_slope_mv_us = {arm * 1e-3:.4f}")
-    print(f"stop_slope_mv_us = {stop * 1e-3:.4f}")
+    arm_rate, stop_rate = rice.rates(spectrum, SPECTRUM_NOISE_RMS, post.PEAKING_TIME, gm, rise - rest, rest - stop,
+                                     persistence)
+    largest = rice.largest_rms(spectrum, post.PEAKING_TIME, gm, rise - rest, rest - stop, persistence)
+    own = math.sqrt(rice.integral(spectrum[0], spectrum[1] ** 2))
+    print(f"rest_na = {rest * 1e9:.3f}")
+    print(f"rise_over_rest = {rise / rest:.3f}")
+    print(f"stop_over_rest = {stop / rest:.4f}")
+    print(f"slope_mv = {slope * 1e3:.2f}")
+    print(f"slope_rise_mv = {(point['vx'] - point['vrise']) / math.log(rise / rest) * 1e3:.2f}")
+    print(f"slope_stop_mv = {(point['vstop'] - point['vx']) / math.log(rest / stop) * 1e3:.2f}")
     print(f"persistence_ns = {persistence * 1e9:.1f}")
-    print(f"hold_own_noise_uv = {own * 1e6:.2f}")
+    print(f"x_own_noise_mv = {own * 1e3:.3f}")
     print(f"arm_rate_hz = {arm_rate:.4g}")
     print(f"stop_rate_hz = {stop_rate:.4g}")
     print(f"largest_shaper_rms_mv = {largest * 1e3:.4f}")

@@ -1,12 +1,14 @@
-"""False-hold rate on a quiet baseline from the hold node's noise spectrum, by Rice's formula.
+"""False-hold rate on a quiet baseline from the noise at the comparator's input, by Rice's formula.
 
-While the channel tracks, the mirror's input current is k (Ch dV/dt + Ik), so the
-comparator's thresholds are slopes of the hold node: rise above the arm slope, which
-must last for the rise persistence T, and stop below minus the stop slope. A hold needs
-an arming first. Noise that stays above the arm slope for T also keeps the slope's
-average over T above it, so the rate at which that average, (V(t + T) - V(t))/T, rises
-through the arm slope bounds the arming rate from above. The hold node's spectrum is
-the shaper noise through the loop's gain plus the channel's own noise, both from .noise.
+The comparator watches the mirror gate x, whose voltage gives the current that the gate
+draws from the mirror. Near rest a change of that current is gm1 times the change of x,
+with gm1 the diode's transconductance at the resting current. Rise switches when the
+current exceeds the rise threshold, and must last for the rise persistence T; stop
+switches when it falls below the stop threshold. A hold needs an arming first. A
+current that stays above the rise threshold for T also keeps its average over T above
+it, so the rate at which that average rises through the threshold bounds the arming
+rate from above. The noise at x is the shaper noise through the loop's gain to x plus
+the channel's own noise there, both from .noise.
 """
 
 import math
@@ -59,40 +61,41 @@ def rice_rate(frequency, density, level):
     return math.sqrt(m2 / m0) / (2 * math.pi) * math.exp(-level ** 2 / (2 * m0))
 
 
-def hold_density(spectrum, shaper_rms, peaking):
+def current_density(spectrum, shaper_rms, peaking, gm):
+    """Density (A^2/Hz) of the mirror current's noise: gm1 times the noise at x."""
     frequency, output, referred = spectrum
     gain = (output / referred) ** 2
-    return gain * shaper_density(frequency, shaper_rms, peaking) + output ** 2
+    return gm ** 2 * (gain * shaper_density(frequency, shaper_rms, peaking) + output ** 2)
 
 
-def slope_density(frequency, hold, persistence):
-    """Density of the hold node's slope averaged over the persistence time."""
+def averaged(frequency, density, persistence):
+    """Density of a process averaged over a window of the persistence time."""
     if persistence <= 0:
-        return (2 * math.pi * frequency) ** 2 * hold
-    return hold * (2 * np.sin(math.pi * frequency * persistence) / persistence) ** 2
+        return density
+    return density * np.sinc(frequency * persistence) ** 2
 
 
-def rates(spectrum, shaper_rms, peaking, arm_slope, stop_slope, persistence):
-    """Arming rate (slope above arm_slope for the persistence) and stop rate (slope below -stop_slope)."""
-    if arm_slope <= 0 or stop_slope <= 0:
-        raise SpectrumError("the arm and stop slopes must be positive")
+def rates(spectrum, shaper_rms, peaking, gm, arm_gap, stop_gap, persistence):
+    """Arming rate (current above rest by arm_gap for the persistence) and stop rate (below rest by stop_gap)."""
+    if arm_gap <= 0 or stop_gap <= 0 or gm <= 0:
+        raise SpectrumError("the thresholds' distances from rest and gm1 must be positive")
     frequency = spectrum[0]
-    hold = hold_density(spectrum, shaper_rms, peaking)
-    arm = rice_rate(frequency, slope_density(frequency, hold, persistence), arm_slope)
-    stop = rice_rate(frequency, slope_density(frequency, hold, 0.0), stop_slope)
+    current = current_density(spectrum, shaper_rms, peaking, gm)
+    arm = rice_rate(frequency, averaged(frequency, current, persistence), arm_gap)
+    stop = rice_rate(frequency, current, stop_gap)
     return arm, stop
 
 
-def largest_rms(spectrum, peaking, arm_slope, stop_slope, persistence, rate=1.0):
+def largest_rms(spectrum, peaking, gm, arm_gap, stop_gap, persistence, rate=1.0):
     """Largest shaper rms whose arming rate stays below the given rate, by bisection on a log scale."""
     low, high = 1e-6, 1.0
-    if rates(spectrum, low, peaking, arm_slope, stop_slope, persistence)[0] >= rate:
+    if rates(spectrum, low, peaking, gm, arm_gap, stop_gap, persistence)[0] >= rate:
         raise SpectrumError("the channel's own noise alone arms the latch more often than that")
-    if rates(spectrum, high, peaking, arm_slope, stop_slope, persistence)[0] < rate:
+    if rates(spectrum, high, peaking, gm, arm_gap, stop_gap, persistence)[0] < rate:
         raise SpectrumError("no shaper noise up to 1 V rms reaches that rate")
     for _ in range(60):
         middle = math.sqrt(low * high)
-        if rates(spectrum, middle, peaking, arm_slope, stop_slope, persistence)[0] < rate:
+        if rates(spectrum, middle, peaking, gm, arm_gap, stop_gap, persistence)[0] < rate:
             low = middle
         else:
             high = middle

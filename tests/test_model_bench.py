@@ -128,3 +128,20 @@ def test_standard_cell_missing_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(model.BenchError):
         model.standard_cells(tmp_path / "cells.spice")
+
+
+def test_resting_current_inverts_the_mirror():
+    assert model.resting_current(ten_to_one()) == pytest.approx(20e-9, rel=1e-6)
+    assert model.resting_current(ten_to_one(ik=4e-9)) == pytest.approx(40e-9, rel=1e-6)
+
+
+def test_resting_current_outside_the_table_fails():
+    with pytest.raises(model.BenchError):
+        model.resting_current(ten_to_one(ik=0.0))
+
+
+def test_operating_point_read_and_missing():
+    log = "op_vx = 1.2\nop_vrise = 1.15\nop_vstop = 1.25\n"
+    assert model.operating_point(log) == {"vx": 1.2, "vrise": 1.15, "vstop": 1.25}
+    with pytest.raises(model.BenchError):
+        model.operating_point("op_vx = 1.2\nop_vstop = 1.25\n")

@@ -39,43 +39,55 @@ def test_shaper_density_rms_and_peak():
     assert frequency[np.argmax(density)] == pytest.approx(1 / (math.pi * 2e-6), rel=0.01)
 
 
-def test_slope_density_short_average_is_the_derivative():
-    frequency = np.array([1e3, 1e4, 1e5])
-    hold = np.array([1.0, 2.0, 3.0])
-    derivative = rice.slope_density(frequency, hold, 0.0)
-    assert derivative == pytest.approx((2 * math.pi * frequency) ** 2 * hold)
-    assert rice.slope_density(frequency, hold, 1e-9) == pytest.approx(derivative, rel=1e-4)
-    # an average over a whole period of a tone removes it
-    assert rice.slope_density(np.array([1e6]), np.array([1.0]), 1e-6)[0] == pytest.approx(0.0, abs=1e-9)
+def test_average_over_the_persistence():
+    frequency = np.array([1e3, 1e6, 2e6])
+    density = np.array([1.0, 2.0, 3.0])
+    assert rice.averaged(frequency, density, 0.0) == pytest.approx(density)
+    # a 1 us window keeps slow noise, removes a 1 MHz tone and passes a fraction of 2.5 MHz
+    assert rice.averaged(frequency, density, 1e-6)[0] == pytest.approx(1.0, rel=1e-5)
+    assert rice.averaged(frequency, density, 1e-6)[1] == pytest.approx(0.0, abs=1e-12)
+    assert rice.averaged(np.array([2.5e6]), np.array([1.0]), 1e-6)[0] == pytest.approx((1 / (2.5 * math.pi)) ** 2)
 
 
 def spectrum():
-    # a loop of 1.6 MHz with little noise of its own
+    # a loop of 1.6 MHz with little noise of its own, 1 V at x for each volt of shaper noise
     frequency = np.logspace(3, 8, 400)
     gain = 1 / np.sqrt(1 + (frequency / 1.6e6) ** 2)
     referred = np.full(frequency.size, 1e-10)
     return frequency, referred * gain, referred
 
 
+def test_current_density_scales_with_gm():
+    one = rice.current_density(spectrum(), 0.3e-3, 2e-6, 1e-6)
+    two = rice.current_density(spectrum(), 0.3e-3, 2e-6, 2e-6)
+    assert two == pytest.approx(4 * one)
+    # with little noise of its own, the shaper's rms comes through at low frequency
+    frequency = spectrum()[0]
+    assert math.sqrt(rice.integral(frequency, one)) == pytest.approx(1e-6 * 0.3e-3, rel=0.05)
+
+
 def test_rates_fall_with_the_thresholds_in_either_order():
-    arm_low, stop_low = rice.rates(spectrum(), 0.3e-3, 2e-6, 3e3, 0.5e3, 400e-9)
-    arm_high, stop_high = rice.rates(spectrum(), 0.3e-3, 2e-6, 5e3, 1.0e3, 400e-9)
+    arm_low, stop_low = rice.rates(spectrum(), 0.3e-3, 2e-6, 1e-4, 60e-9, 15e-9, 400e-9)
+    arm_high, stop_high = rice.rates(spectrum(), 0.3e-3, 2e-6, 1e-4, 90e-9, 20e-9, 400e-9)
     assert arm_high < arm_low and stop_high < stop_low
-    # the persistence lowers the arming rate
-    assert rice.rates(spectrum(), 0.3e-3, 2e-6, 3e3, 0.5e3, 0.0)[0] > arm_low
+    # the persistence lowers the arming rate, and the arming level is the larger one
+    assert rice.rates(spectrum(), 0.3e-3, 2e-6, 1e-4, 60e-9, 15e-9, 0.0)[0] > arm_low
+    assert arm_low < stop_low
 
 
 def test_rates_need_positive_thresholds():
     with pytest.raises(rice.SpectrumError):
-        rice.rates(spectrum(), 0.3e-3, 2e-6, -3e3, 0.5e3, 400e-9)
+        rice.rates(spectrum(), 0.3e-3, 2e-6, 1e-4, -60e-9, 15e-9, 400e-9)
     with pytest.raises(rice.SpectrumError):
-        rice.rates(spectrum(), 0.3e-3, 2e-6, 3e3, 0.0, 400e-9)
+        rice.rates(spectrum(), 0.3e-3, 2e-6, 1e-4, 60e-9, 0.0, 400e-9)
+    with pytest.raises(rice.SpectrumError):
+        rice.rates(spectrum(), 0.3e-3, 2e-6, 0.0, 60e-9, 15e-9, 400e-9)
 
 
 def test_largest_rms_meets_the_rate():
-    largest = rice.largest_rms(spectrum(), 2e-6, 3e3, 0.5e3, 400e-9)
-    assert rice.rates(spectrum(), largest, 2e-6, 3e3, 0.5e3, 400e-9)[0] == pytest.approx(1.0, rel=1e-3)
-    assert rice.largest_rms(spectrum(), 2e-6, 6e3, 0.5e3, 400e-9) == pytest.approx(2 * largest, rel=0.05)
+    largest = rice.largest_rms(spectrum(), 2e-6, 1e-4, 60e-9, 15e-9, 400e-9)
+    assert rice.rates(spectrum(), largest, 2e-6, 1e-4, 60e-9, 15e-9, 400e-9)[0] == pytest.approx(1.0, rel=1e-3)
+    assert rice.largest_rms(spectrum(), 2e-6, 1e-4, 120e-9, 15e-9, 400e-9) == pytest.approx(2 * largest, rel=0.05)
 
 
 def test_read_spectrum(tmp_path):

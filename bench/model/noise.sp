@@ -1,4 +1,4 @@
-medhold hold node noise of the tracking channel at the 0.5 V baseline
+medhold noise at the comparator's input of the tracking channel at the 0.5 V baseline
 
 .include @header@
 .include @netlist@
@@ -37,7 +37,13 @@ if abs(v(vout) - 0.5) > 0.02 | v(pk) > half | v(xdut.ka) < half
   echo Error: noise: the channel is not tracking at rest
   quit 1
 end
-noise v(xdut.hold) vsh dec 40 1k 100meg
+let vx = v(xdut.x)
+let vrise = v(xdut.xcmp.vrise)
+let vstop = v(xdut.xcmp.vstop)
+echo op_vx = $&vx
+echo op_vrise = $&vrise
+echo op_vstop = $&vstop
+noise v(xdut.x) vsh dec 40 1k 100meg
 setplot noise1
 wrdata noise.dat onoise_spectrum inoise_spectrum
 .endc
