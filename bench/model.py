@@ -219,9 +219,14 @@ def agreement(folder):
     print(f"arm_slope_mv_us = {arm * 1e-3:.4f}")
     print(f"stop_slope_mv_us = {stop * 1e-3:.4f}")
 
+    # a run that holds the wrong thing gives no held value, so the row fails on a missing figure
     pulses = [(PULSE_START, PULSE_AMPLITUDE)]
-    model = held(run_model(folder, path, pulses, RECORD_END_US, vdd), pulses)[0]
-    channel = held(run_channel(folder, pulses, RECORD_END_US), pulses)[0]
+    try:
+        model = held(run_model(folder, path, pulses, RECORD_END_US, vdd), pulses)[0]
+        channel = held(run_channel(folder, pulses, RECORD_END_US), pulses)[0]
+    except post.HoldMismatch as error:
+        print(f"model: {error}")
+        return
 
     print(f"model_peak_mv = {model['peak'] * 1e3:.4f}")
     print(f"channel_peak_mv = {channel['peak'] * 1e3:.4f}")

@@ -47,7 +47,7 @@ RANGES = {
     "buf_tau": (1e-9, 200e-9),
     "cmp_rise_a": (10e-9, 1e-6),
     "cmp_rise_delay": (10e-9, 2e-6),
-    "cmp_stop_a": (0.1e-9, 50e-9),
+    "cmp_stop_a": (0.1e-9, 1e-6),
     "cmp_stop_delay": (1e-9, 2e-6),
     "latch_delay": (10e-12, 100e-9),
     "ka_step_v": (-5e-3, 5e-3),

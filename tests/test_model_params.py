@@ -352,7 +352,7 @@ def test_missing_and_unknown_names_fail():
         ("buf_tau", math.nan, "buf_tau"),
         ("gate_vin_3", 0.5, "gate_vin does not rise"),
         ("mirror_out_5", 2e-5, "mirror ratio"),
-        ("cmp_stop_a", 95e-9, "cmp_stop_a"),
+        ("cmp_stop_a", 2e-6, "cmp_stop_a"),
     ],
 )
 def test_insane_parameters_fail(name, value, message):

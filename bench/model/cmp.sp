@@ -118,7 +118,12 @@ alter vto dc = $&target
 tran 1n 1.5u 0 2n
 wrdata cmp_rise v(wave) v(rise)
 
-* stop: from rest to no current
+* stop: from rest, or from three times the threshold where that lies higher, to no current
+let start = rest
+if 3*stop_a > rest
+  let start = 3*stop_a
+end
+alter vfrom dc = $&start
 alter vto dc = 0
 tran 1n 1.5u 0 2n
 wrdata cmp_stop v(wave) v(stop)
