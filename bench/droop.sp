@@ -4,7 +4,8 @@ medhold droop holding a pulse's peak in tester mode, 700 mV unless level is give
 .include cells/medhold.spice
 
 * the held node moves by microvolts over the window
-.options reltol=1e-5 vntol=1e-8 abstol=1e-14
+* ngspice's default gmin of 1e-12 S on each junction of hold would draw about 1.8 pA at 1.2 V
+.options reltol=1e-5 vntol=1e-8 abstol=1e-14 gmin=1e-18
 
 vsup vdd 0 pwl(0 0 2u {vdd})
 vrst rst_n_source 0 pwl(0 0 3u 0 3.005u {vdd})
