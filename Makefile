@@ -71,7 +71,7 @@ JOBS ?= 2
 model-params: setup seq layout
 	$(SIGNOFF) sim signoff/medhold.toml model --corner tt --out $(BUILD)/model/params
 	{ echo "# written by make model-params from the model bench's block runs at tt, for the sequencer's bench"; \
-	  grep -v '^#' $(BUILD)/model/params/spec/model/tt/medhold_model.params; } > tests/cases/medhold_model_tt.params
+	  cat $(BUILD)/model/params/spec/model/tt/medhold_model.params; } > tests/cases/medhold_model_tt.params
 
 model-runs: setup seq layout
 	for corner in $(CORNERS); do \
