@@ -67,14 +67,77 @@ def antenna_violations(text):
     return int(nets[0])
 
 
-def total_power(text):
-    found = re.findall(rf"^Total\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+{NUMBER}%\s*$", text, re.M)
+POWER_GROUPS = ("Sequential", "Combinational", "Clock", "Macro", "Pad")
+
+
+def power_row(text, group):
+    found = re.findall(rf"^{group}\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+{NUMBER}%\s*$", text, re.M)
     if len(found) != 1:
-        raise ReportError(f"report_power: {len(found)} total lines, expected one")
-    internal, switching, leakage, total = (number(value, "report_power total") for value in found[0])
-    if total <= 0 or abs(internal + switching + leakage - total) > 1e-3 * total:
-        raise ReportError(f"report_power: parts {internal}, {switching}, {leakage} do not add up to {total}")
+        raise ReportError(f"report_power: {len(found)} {group} lines, expected one")
+    internal, switching, leakage, total = (number(value, f"report_power {group}") for value in found[0])
+    if min(internal, switching, leakage) < 0 or abs(internal + switching + leakage - total) > 1e-3 * max(total, 1e-12):
+        raise ReportError(f"report_power: {group} parts {internal}, {switching}, {leakage} do not add up to {total}")
     return total
+
+
+def power_groups(text):
+    total = power_row(text, "Total")
+    groups = {group: power_row(text, group) for group in POWER_GROUPS}
+    if total <= 0 or abs(sum(groups.values()) - total) > 1e-3 * total:
+        raise ReportError(f"report_power: groups add up to {sum(groups.values())}, not to the total {total}")
+    return groups, total
+
+
+def total_power(text):
+    return power_groups(text)[1]
+
+
+def vcd_annotation(text):
+    warnings = re.findall(r"^\[WARNING .*$|^Warning: .*$", text, re.M)
+    if warnings:
+        raise ReportError("read_vcd: " + "; ".join(warnings))
+    pins = re.findall(r"^Annotated (\d+) pin activities\.\s*$", text, re.M)
+    vcd = re.findall(r"^vcd\s+(\d+)\s*$", text, re.M)
+    unannotated = re.findall(r"^unannotated\s+(\d+)\s*$", text, re.M)
+    if len(pins) != 1 or len(vcd) != 1 or len(unannotated) != 1:
+        raise ReportError("report_activity_annotation: expected one count each of pins read, vcd and unannotated pins")
+    other = re.findall(r"^(?:saif|input)\s+\d+\s*$", text, re.M)
+    if other:
+        raise ReportError(f"report_activity_annotation: activity from elsewhere than the VCD ({', '.join(other)})")
+    if int(pins[0]) == 0 or int(pins[0]) != int(vcd[0]):
+        raise ReportError(f"read_vcd: {pins[0]} pins read, {vcd[0]} annotated from the VCD")
+    if int(unannotated[0]) != 0:
+        raise ReportError(f"report_activity_annotation: {unannotated[0]} pins have no activity from the VCD")
+    return int(vcd[0])
+
+
+def activity_power(text):
+    vcd_annotation(text)
+    groups, total = power_groups(text)
+    return {
+        "power_uw": total * 1e6,
+        "power_sequential_uw": groups["Sequential"] * 1e6,
+        "power_combinational_uw": groups["Combinational"] * 1e6,
+        "power_clock_uw": groups["Clock"] * 1e6,
+    }
+
+
+def activity_bench(text):
+    found = {}
+    for name in ("window_us", "events", "captured", "holds"):
+        lines = re.findall(rf"^{name} = (\S+)\s*$", text, re.M)
+        if len(lines) != 1:
+            raise ReportError(f"activity testbench: {len(lines)} {name} lines, expected one")
+        found[name] = number(lines[0], f"activity testbench {name}")
+    if found["window_us"] < 1000:
+        raise ReportError(f"activity testbench: a window of {found['window_us']} us is shorter than 1 ms")
+    if not 0 < found["holds"] <= found["captured"] <= found["events"]:
+        raise ReportError("activity testbench: holds, captured events and events out of order")
+    return {
+        "activity_window_us": found["window_us"],
+        "activity_events": int(found["events"]),
+        "activity_holds": int(found["holds"]),
+    }
 
 
 def standard_cells(text):
@@ -93,7 +156,7 @@ def standard_cells(text):
     return total - rows.get("Fill cell", 0) - rows.get("Tap cell", 0)
 
 
-def all_figures(slow, fast, route_log, route_drc, typical):
+def all_figures(slow, fast, route_log, route_drc, typical, activity, bench):
     setup_slow, hold_slow = timing(slow)
     setup_fast, hold_fast = timing(fast)
     drc = route_violations(route_log, route_drc)
@@ -107,18 +170,21 @@ def all_figures(slow, fast, route_log, route_drc, typical):
         "route_drc": drc,
         "antenna_nets": antennas,
         "violations": drc + antennas,
-        "power_uw": total_power(typical) * 1e6,
+        **activity_power(activity),
+        **activity_bench(bench),
+        "power_input_0p1_uw": total_power(typical) * 1e6,
         "cells": standard_cells(typical),
     }
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    for name in ("slow", "fast", "route-log", "route-drc", "typical"):
+    for name in ("slow", "fast", "route-log", "route-drc", "typical", "activity", "activity-bench"):
         parser.add_argument(f"--{name}", required=True)
     args = parser.parse_args(argv)
     try:
-        found = all_figures(read(args.slow), read(args.fast), read(args.route_log), read(args.route_drc), read(args.typical))
+        found = all_figures(read(args.slow), read(args.fast), read(args.route_log), read(args.route_drc),
+                            read(args.typical), read(args.activity), read(args.activity_bench))
     except ReportError as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1

@@ -19,7 +19,8 @@ def slack(setup, hold):
 
 
 def run(slow, fast):
-    return figures.all_figures(slow, fast, case("route_clean.log"), "", case("typical.log"))
+    return figures.all_figures(slow, fast, case("route_clean.log"), "", case("typical.log"),
+                               case("activity.log"), case("activity_bench.log"))
 
 
 # known reports
@@ -41,6 +42,23 @@ def test_power_antennas_and_cells_of_the_typical_report():
     assert figures.standard_cells(text) == 1218 - 743 - 96
 
 
+def test_power_from_the_vcd_and_its_groups():
+    found = figures.activity_power(case("activity.log"))
+    assert found["power_uw"] == pytest.approx(28.755, rel=1e-6)
+    assert found["power_sequential_uw"] == pytest.approx(14.140, rel=1e-6)
+    assert found["power_combinational_uw"] == pytest.approx(0.63613, rel=1e-6)
+    assert found["power_clock_uw"] == pytest.approx(13.979, rel=1e-6)
+    assert figures.vcd_annotation(case("activity.log")) == 1177
+
+
+def test_activity_testbench_summary():
+    assert figures.activity_bench(case("activity_bench.log")) == {
+        "activity_window_us": 10000.0,
+        "activity_events": 299,
+        "activity_holds": 202,
+    }
+
+
 def test_whole_run_prints_every_figure(tmp_path, capsys):
     paths = {
         "slow": CASES / "slow.log",
@@ -48,6 +66,8 @@ def test_whole_run_prints_every_figure(tmp_path, capsys):
         "route-log": CASES / "route_clean.log",
         "route-drc": tmp_path / "drc.rpt",
         "typical": CASES / "typical.log",
+        "activity": CASES / "activity.log",
+        "activity-bench": CASES / "activity_bench.log",
     }
     paths["route-drc"].write_text("")
     argv = [item for name, path in paths.items() for item in (f"--{name}", str(path))]
@@ -62,7 +82,14 @@ def test_whole_run_prints_every_figure(tmp_path, capsys):
         "route_drc": "0",
         "antenna_nets": "0",
         "violations": "0",
-        "power_uw": "48.2240",
+        "power_uw": "28.7550",
+        "power_sequential_uw": "14.1400",
+        "power_combinational_uw": "0.6361",
+        "power_clock_uw": "13.9790",
+        "activity_window_us": "10000.0000",
+        "activity_events": "299",
+        "activity_holds": "202",
+        "power_input_0p1_uw": "48.2240",
         "cells": "379",
     }
 
@@ -85,7 +112,8 @@ def test_worst_is_a_fast_hold_in_either_order():
 
 def test_violations_add_routing_and_antennas():
     typical = case("typical.log").replace("Found 0 net", "Found 3 net").replace("Found 0 pin", "Found 4 pin")
-    found = figures.all_figures(slack(1, 1), slack(1, 1), case("route_early.log"), case("route_early_drc.rpt"), typical)
+    found = figures.all_figures(slack(1, 1), slack(1, 1), case("route_early.log"), case("route_early_drc.rpt"), typical,
+                                case("activity.log"), case("activity_bench.log"))
     assert (found["route_drc"], found["antenna_nets"], found["violations"]) == (42, 3, 45)
 
 
@@ -94,7 +122,19 @@ def test_violations_add_routing_and_antennas():
 def test_missing_file_fails_and_prints_no_figure(tmp_path, capsys):
     argv = ["--slow", str(tmp_path / "none.log"), "--fast", str(CASES / "fast.log"),
             "--route-log", str(CASES / "route_clean.log"), "--route-drc", str(tmp_path / "none.rpt"),
-            "--typical", str(CASES / "typical.log")]
+            "--typical", str(CASES / "typical.log"), "--activity", str(CASES / "activity.log"),
+            "--activity-bench", str(CASES / "activity_bench.log")]
+    assert figures.main(argv) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_missing_activity_report_fails(tmp_path, capsys):
+    drc = tmp_path / "drc.rpt"
+    drc.write_text("")
+    argv = ["--slow", str(CASES / "slow.log"), "--fast", str(CASES / "fast.log"),
+            "--route-log", str(CASES / "route_clean.log"), "--route-drc", str(drc),
+            "--typical", str(CASES / "typical.log"), "--activity", str(tmp_path / "activity.log"),
+            "--activity-bench", str(CASES / "activity_bench.log")]
     assert figures.main(argv) == 1
     assert capsys.readouterr().out == ""
 
@@ -141,3 +181,52 @@ def test_garbled_typical_report_fails():
         figures.antenna_violations(text.replace("[INFO ANT-0001] Found 0 pin violations.\n", ""))
     with pytest.raises(ReportError):
         figures.antenna_violations("")
+
+
+# the read_vcd annotation: a wrong scope reads no pin, and openroad then reports the default activity
+
+@pytest.mark.parametrize("old, new", [
+    ("Annotated 1177 pin activities.\nvcd          1177\nunannotated     0\n",
+     "Annotated 0 pin activities.\nunannotated  1177\n"),
+    ("vcd          1177\nunannotated     0\n", "vcd          1170\nunannotated     7\n"),
+    ("Annotated 1177", "Annotated 1170"),
+    ("unannotated     0\n", "input          22\nunannotated     0\n"),
+    ("Annotated 1177 pin activities.\n",
+     "Annotated 1177 pin activities.\n[WARNING STA-1452] clock clk vcd period 200.00 differs from SDC clock period 100.00\n"),
+    ("unannotated     0\n", ""),
+])
+def test_incomplete_vcd_annotation_fails(old, new):
+    text = case("activity.log")
+    assert old in text
+    with pytest.raises(ReportError):
+        figures.activity_power(text.replace(old, new))
+
+
+def test_garbled_activity_power_fails():
+    text = case("activity.log")
+    for old, new in [
+        ("1.4140e-05  49.2%", "2.8280e-05  49.2%"),
+        ("Clock                9.1949e-06", "Sequential           9.1949e-06"),
+        ("Combinational        2.4933e-07", "Combinational        2.4933e-O7"),
+        ("Total                2.3401e-05", "Total"),
+    ]:
+        assert old in text
+        with pytest.raises(ReportError):
+            figures.activity_power(text.replace(old, new))
+    with pytest.raises(ReportError):
+        figures.activity_power(text[: text.index("Group ")])
+
+
+@pytest.mark.parametrize("old, new", [
+    ("holds = 202\n", ""),
+    ("holds = 202", "holds = 0"),
+    ("captured = 206", "captured = 201"),
+    ("events = 299", "events = 2x9"),
+    ("window_us = 10000.0", "window_us = 500.0"),
+    ("holds = 202\n", "holds = 202\nholds = 202\n"),
+])
+def test_garbled_activity_testbench_log_fails(old, new):
+    text = case("activity_bench.log")
+    assert old in text
+    with pytest.raises(ReportError):
+        figures.activity_bench(text.replace(old, new))
