@@ -89,10 +89,7 @@ droop-map: setup seq layout
 	done
 
 plots-runs: setup seq layout model-runs droop-map
-	for corner in $(CORNERS); do \
-		$(SIGNOFF) sim signoff/medhold.toml sweep --corner $$corner --out $(BUILD)/plots/sweep_$$corner || exit 1; \
-	done
-	$(SIGNOFF) sim signoff/medhold.toml func --corner tt --out $(BUILD)/plots/func_tt
+	$(SIGNOFF) sim signoff/medhold.toml sweep func --samples 0 --out $(BUILD)/plots
 
 # the plots are committed; remake them from the runs above
 plots:

@@ -1,10 +1,11 @@
 """The datasheet's plots, from the runs that make plots-runs leaves in build/.
 
-    python3 doc/plots.py [BUILD] [OUTPUT]
+    python3 doc/plots.py [BUILD] [OUTPUT] [TRANSISTOR_RUNS]
 
-reads the sweep and func runs of the transistors (extracted core), the model's
-linearity runs and the droop map, and writes doc/plot_*.png. A run that is missing
-stops the script.
+reads the sweep and func runs of the transistors (extracted core, from BUILD/plots or
+from another signoff output folder such as build/signoff/medhold), the model's linearity
+runs and the droop map, and writes OUTPUT/plot_*.png. A run that is missing stops the
+script.
 """
 
 import re
@@ -39,30 +40,30 @@ def save(fig, path):
     print(f"wrote {path}")
 
 
-def folder(build, run, bench, corner):
-    path = build / run / "spec" / bench / corner
+def folder(root, bench, corner):
+    path = root / "spec" / bench / corner
     if not path.is_dir():
         raise SystemExit(f"plots: no run in {path}")
     return path
 
 
-def transistor_records(build, corner):
-    path = folder(build, f"plots/sweep_{corner}", "sweep", corner)
+def transistor_records(runs, corner):
+    path = folder(runs, "sweep", corner)
     return post.events(post.read_table(path / "sweep.dat"), post.read_pulses(path / "run.log"))
 
 
 def model_linearity(build, corner):
-    path = folder(build, f"model/linearity_{corner}", "model_linearity", corner) / "linearity.csv"
+    path = folder(build / f"model/linearity_{corner}", "model_linearity", corner) / "linearity.csv"
     if not path.is_file():
         raise SystemExit(f"plots: no {path}")
     return np.genfromtxt(path, delimiter=",", names=True)
 
 
-def pedestal_and_inl(build, output):
+def pedestal_and_inl(build, runs, output):
     fig_ped, ped = figure()
     fig_inl, inl = figure()
     for corner in CORNERS:
-        records = transistor_records(build, corner)
+        records = transistor_records(runs, corner)
         amplitude = np.array([r["peak"] - r["baseline"] for r in records]) * 1e3
         held = np.array([r["held"] - r["baseline"] for r in records]) * 1e3
         pedestal = np.array([r["pedestal"] for r in records]) * 1e3
@@ -81,8 +82,8 @@ def pedestal_and_inl(build, output):
     save(fig_inl, output / "plot_inl.png")
 
 
-def hold_transient(build, output):
-    path = folder(build, "plots/func_tt", "func", "tt")
+def hold_transient(runs, output):
+    path = folder(runs, "func", "tt")
     table = post.read_table(path / "func.dat")
     time = table["time"] * 1e6
     inside = (time > 8) & (time < 26)
@@ -128,8 +129,9 @@ def droop_map(build, output):
 def main(argv):
     build = Path(argv[1]) if len(argv) > 1 else ROOT / "build"
     output = Path(argv[2]) if len(argv) > 2 else ROOT / "doc"
-    pedestal_and_inl(build, output)
-    hold_transient(build, output)
+    runs = Path(argv[3]) if len(argv) > 3 else build / "plots"
+    pedestal_and_inl(build, runs, output)
+    hold_transient(runs, output)
     droop_map(build, output)
 
 

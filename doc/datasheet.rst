@@ -1,0 +1,584 @@
+medhold peak detect and hold channel
+====================================
+
+medhold captures the peak of positive 2 us semigaussian (CR-RC^4) shaper pulses of 10 to 700 mV on a 0.5 V baseline and holds it for the ADC of a gamma-ray spectroscopy readout chip. It is built in SKY130 with 1.8 V devices only and works from 1.62 to 1.98 V and from -40 to 85 C. The hold loop is a rectifying current mirror with a dynamic keep-alive: a transconductance gate compares the input with the buffered held value and draws current from the diode side of a PMOS mirror, whose output charges a 2.02 pF MIM hold capacitor. A keep-alive sink of about 2 nA keeps the mirror conducting while the channel tracks, and a latched comparator on the mirror's gate switches it off once the peak has passed, so that only leakage acts on the held value. A synthesisable sequencer clocked at 10 MHz resets the channel and raises hold for the ADC.
+
+.. code-block:: text
+
+                ┌───────────┐    ┌────────────┐        ┌──────┐
+     vin ──────►│ gate      │ x  │ mirror k:1 │  hold  │ buf  │
+                │ const. Gm ├───►│ keep-alive ├───┬───►│ x1   ├──┬──► vout (ADC)
+       vfb ────►│           │    │ reset      │   │    └──────┘  │
+        ▲       └───────────┘    └────────────┘  ═╧═ Ch 2 pF     │
+        └────────────│─────────────────▲──────────────────────────┘
+                     │ x               │ ka, rsth
+                  ┌──▼──┐  rise   ┌────┴──┐  pk   ┌───────────┐
+                  │ cmp ├────────►│ latch ├──────►│ sequencer ├──► gate, reset, hold
+                  │     ├────────►│       │ stop ─►│  (logic)  │
+                  └─────┘  stop   └───────┘       └───────────┘
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V
+   * - vin
+     - in
+     - shaper output, 0.5 V baseline, pulses up to 1.2 V, driven through the shaper's output resistance (1 kohm in every testbench)
+   * - vout
+     - out
+     - held value for the ADC, loaded by its 1 pF sampling capacitance
+   * - ibias
+     - in
+     - 2 uA bias current into an NMOS diode
+   * - gate, reset
+     - in
+     - from the sequencer, 1.8 V CMOS through kit buffer cells
+   * - pk
+     - out
+     - peak latched, to the sequencer
+   * - stop
+     - out
+     - the comparator's stop flag, to the sequencer's stop time-out
+
+The sequencer (rtl/medhold_seq.sv) has these ports:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - clk
+     - in
+     - 10 MHz
+   * - rst_n
+     - in
+     - asynchronous reset, active low, puts the sequencer in CLEAR
+   * - pk, stop
+     - in
+     - asynchronous, each through a two-stage synchroniser
+   * - test, count[15:0]
+     - in
+     - tester mode and its hold length in clocks
+   * - gate, hold, reset
+     - out
+     - as in the timing table
+
+Operation
+---------
+
+While the channel tracks, the gate draws Gm (vin - vout - Vos) from the mirror's diode, clipped between zero and its largest current, and the mirror sources a tenth of it into the hold node, from which the keep-alive sink takes Ik. At rest the mirror carries k Ik, so the loop follows the input both ways, and it can fall at most at Ik/Ch. On a pulse's rise the mirror current exceeds about 4.4 times its resting value, and the comparator raises rise once that has lasted about 450 ns, which arms the latch. After the peak the input falls faster than the hold node can follow, the gate's current stops and the mirror's gate rises. When the mirror current falls below about a quarter of rest the comparator raises stop, and the armed latch sets pk, turns the keep-alive off and pulls the mirror's gate to vdd. The buffer closes the loop at vout, so its offset lies inside the loop.
+
+The sequencer samples pk, lowers gate, which steers the gate's input from vin to vss so that no later pulse can charge Ch, and raises hold for the ADC. The reset has two phases. In CLEAR (reset high, gate low) the latch and its arm are cleared and the hold node is pulled to vss. In SETTLE (reset and gate high) the hold node is released and the loop brings it up to vin while the latch is still held clear. A pk within the first 20 clocks of TRACK belongs to a pulse that began during the reset, and the sequencer discards it and starts a new reset without raising hold. A stop that stays high for 100 clocks in TRACK without pk (a tail that falls too fast for the loop to follow) also returns the sequencer to CLEAR.
+
+.. list-table:: Timing, 10 MHz clock
+   :header-rows: 1
+
+   * - State
+     - reset
+     - gate
+     - hold
+     - Length
+   * - CLEAR
+     - 1
+     - 0
+     - 0
+     - 10 clocks
+   * - SETTLE
+     - 1
+     - 1
+     - 0
+     - 30 clocks
+   * - TRACK
+     - 0
+     - 1
+     - 0
+     - until pk, which must leave the synchroniser after the first 20 clocks, or 100 clocks of stop
+   * - HOLD
+     - 0
+     - 0
+     - 1
+     - 100 clocks, or in tester mode the larger of count and 100
+
+hold rises on the third clock edge after pk. The dead time of one event is 14 us of CLEAR, SETTLE and HOLD plus the pulse's own 2 us to its peak. In tester mode (test high) the hold lasts count clocks, so that droop and pedestal can be read at the pin over a longer time. Counts below 100 give the normal hold.
+
+Performance
+-----------
+
+The rows below are the specification's and the project's own, as signoff/medhold.toml holds them. Unless noted they come from ``signoff run signoff/medhold.toml``, in which medhold_core is simulated from its extracted layout (Magic, capacitance only) and the buffer, comparator, latch and bias from their schematics with junction areas and estimated wire loads. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). The model rows run the real-number model on parameters that the same run measures on those netlists, and the sequencer rows run Icarus and the stock OpenROAD flow.
+
+.. list-table:: Rows (signoff run signoff/medhold.toml)
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Netlist
+     - Bench
+   * - function_tt, held minus peak, worst
+     - ±8 mV
+     - -2.14 mV
+     - 
+     - 
+     - extracted core
+     - func
+   * - function, held minus peak, worst
+     - ±8 mV
+     - -2.14 mV
+     - -5.26 mV
+     - -2.04 mV
+     - extracted core
+     - func
+   * - pedestal, 10 to 700 mV, worst
+     - ±8 mV
+     - -2.28 mV
+     - -5.27 mV
+     - -2.01 mV
+     - extracted core
+     - sweep
+   * - inl, endpoint fit, worst
+     - ±3.5 mV
+     - -1.51 mV
+     - 3.00 mV
+     - 0.29 mV
+     - extracted core
+     - sweep
+   * - pedestal_mismatch, share of 40 samples within 15 mV, 300 mV
+     - at least 0.95
+     - 
+     - 1.00 (40 of 40)
+     - 
+     - extracted core
+     - mc
+   * - droop at 85 C, 1.62 and 1.98 V
+     - 50 uV/us
+     - 0.10, 0.10 uV/us
+     - 0.10, 0.10 uV/us
+     - 0.10, 0.10 uV/us
+     - extracted core
+     - droop
+   * - pileup shift
+     - 1 mV
+     - 0.00 mV
+     - 0.00 mV
+     - 0.00 mV
+     - extracted core
+     - pileup
+   * - power, worst of tracking, holding and a 700 mV event
+     - 160 uW
+     - 116.8 uW
+     - 
+     - 
+     - extracted core
+     - power
+   * - loop_stability, phase margin
+     - at least 45 deg
+     - 50.8 deg
+     - 52.7 deg
+     - 55.0 deg
+     - extracted core
+     - loop
+   * - buffer_stability, phase margin
+     - at least 60 deg
+     - 80.9 deg
+     - 96.9 deg
+     - 69.8 deg
+     - schematic
+     - buf
+   * - model_agreement, model's held value minus the transistors', 300 mV
+     - ±2 mV
+     - -0.74 mV
+     - -0.74 mV
+     - -0.69 mV
+     - model and extracted core
+     - model
+   * - arm_slope, hold node's slope at which rise arms
+     - 0 to 9.25 mV/us
+     - 3.57 mV/us
+     - 2.42 mV/us
+     - 4.71 mV/us
+     - block runs, extracted core
+     - model
+   * - stop_slope, hold node's falling slope at which stop rises
+     - 0 to 4.6 mV/us
+     - 0.80 mV/us
+     - 0.71 mV/us
+     - 0.87 mV/us
+     - block runs, extracted core
+     - model
+   * - sequencer_bench, failures
+     - 0
+     - 0 (of 321 checks)
+     - 
+     - 
+     - RTL and model
+     - seq
+   * - sequencer_slack, worst setup or hold, slow and fast, 5% derate
+     - at least 0 ns
+     - 0.145 ns
+     - 
+     - 
+     - routed netlist
+     - flow
+   * - sequencer_routing, violations
+     - 0
+     - 0
+     - 
+     - 
+     - routed netlist
+     - flow
+   * - loop_stability_cold (ff, -40 C, 1.98 V)
+     - at least 45 deg
+     - 
+     - 
+     - 44.3 deg, open
+     - extracted core
+     - loop
+   * - loop_stability_mismatch (same crossing, 20 samples)
+     - at least 45 deg
+     - 
+     - 
+     - worst 31.9 deg, 13 below, open
+     - extracted core
+     - loop
+   * - small_pulse_mismatch (10 mV at ff_hot, 20 samples)
+     - ±15 mV
+     - 
+     - 
+     - 3 samples hold nothing, open
+     - extracted core
+     - mc
+   * - pedestal_typical_stretch
+     - ±3 mV
+     - -2.28 mV
+     - 
+     - 
+     - extracted core
+     - sweep
+   * - droop_stretch
+     - 10 uV/us
+     - 0.10, 0.10 uV/us
+     - 0.10, 0.10 uV/us
+     - 0.10, 0.10 uV/us
+     - extracted core
+     - droop
+
+Every row of the specification is met at every corner. The droop figures are at the droop bench's resolution of about 0.1 uV/us (section Droop). Three rows of the project's own stay open, each with its figure in signoff/pending: the loop's margin at its worst crossing, which the drawn core's wiring on x brought below 45 degrees, and the two mismatch rows below.
+
+The crossings of the specification's ranges (ss at -40 C and 1.98 V, ss at 85 C and 1.62 V, ff at 85 C and 1.62 V, ff at -40 C at both supplies, tt at both temperature ends, passives against transistors) were run once for each block outside CI; corners.rst gives their tables. The only crossing that misses a row is ff at -40 C and 1.98 V, which holds the loop at 44.3 degrees on the extracted core (row loop_stability_cold).
+
+Mismatch
+--------
+
+.. list-table:: Mismatch, fixed seeds (signoff run signoff/medhold.toml, extracted core)
+   :header-rows: 1
+
+   * - Row
+     - Samples
+     - Spread
+     - Result
+   * - pedestal_mismatch, 300 mV at ss_cold
+     - 40
+     - -11.81 to 7.84 mV, mean -1.83 mV, sigma 4.54 mV
+     - 40 of 40 within 15 mV, met
+   * - small_pulse_mismatch, 10 mV at ff_hot
+     - 20
+     - -5.31 to 5.34 mV over 17 samples, sigma 2.64 mV
+     - 3 samples hold nothing, open
+   * - loop_stability_mismatch, ff at -40 C and 1.98 V
+     - 20
+     - 31.9 to 64.9 deg, mean 44.1 deg, sigma 10.1 deg
+     - 13 samples under 45 deg, open
+
+Both open rows come from the mirror ratio at rest, which rests on one M2 unit in weak inversion. Its threshold mismatch moves the ratio by tens of percent when cold, the loop's margin goes as its square, and the same ratio sets the current that reaches hold against the comparator's rise reference, so that in some samples rise lasts less than its persistence on the smallest pulse. corners.rst records the attempts at both rows.
+
+Power
+-----
+
+The channel's transistors draw 116.8 uW at tt, worst over tracking, holding and one whole 700 mV event cycle (power bench, extracted core). The sequencer's power comes from the stock flow's routed netlist at tt (sky130_fd_sc_hd__tt_025C_1v80) and 10 MHz, with the switching activity of a gate-level Icarus run of that netlist over 10 ms of events arriving at random at 29.9 kHz (299 events, 202 holds), read into OpenROAD as a VCD with every pin annotated (flow bench, ``signoff sim signoff/medhold.toml flow``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Power at tt
+     - Run
+   * - channel, transistors
+     - 116.8 uW
+     - power bench, extracted core
+   * - sequencer, sequential cells
+     - 14.14 uW
+     - flow bench, routed netlist, VCD activity
+   * - sequencer, clock tree
+     - 13.98 uW
+     - flow bench
+   * - sequencer, combinational cells
+     - 0.64 uW
+     - flow bench
+   * - total
+     - 145.6 uW (limit 160 uW)
+     -
+
+The sequencer's power is almost all clock: the tree and the 34 flip-flops' internal clock power. With every input toggling on one clock in ten (set_power_activity -input -activity 0.1) the flow reports 48.0 uW, which would give 164.8 uW in all. That activity is far above the channel's, whose count, test and rst_n stay put and whose pk and stop change twice an event. The kit's functional cell models give the gates no delay, so glitches are not counted in the combinational part.
+
+Noise and false holds
+---------------------
+
+The channel's input-referred density at 159 kHz, the peak of the shaper's noise, is 27.4 nV/sqrt(Hz) at tt, 23.6 at ss_cold and 31.0 at ff_hot (noise_ac bench, extracted core; noise.rst). The transient noise bench found no hold, pk or rise edge in 200 us of 0.3 mV rms shaper noise, with and without the channel's own white noise, at the three corners and three crossings. 200 us can show no rate near one a second, so the false-hold rate is estimated from .noise by Rice's formula (model_noise bench, ``make model-runs``).
+
+The comparator watches x, whose voltage gives the current that the gate draws from the mirror. The bench takes the noise at x from .noise while the channel tracks at the baseline, the shaper's part through the loop's gain to x and the channel's own part, and turns it into mirror current with the diode's slope, which it finds from the comparator's two reference voltages at the operating point (47 to 52 mV an e-fold). A hold needs rise first, and rise must last for its persistence T, so the rate at which the current averaged over T rises through the rise threshold bounds the rate of false holds from above. Stop is crossed millions of times a second by the loop's own noise, which is why the latch is armed by rise alone.
+
+.. list-table:: Estimate from .noise (model_noise bench, extracted core and block schematics)
+   :header-rows: 1
+
+   * - Corner
+     - Resting current
+     - Rise, stop over rest
+     - Persistence
+     - Arming rate at 0.3 mV rms
+     - Largest shaper noise for one false hold a second
+   * - tt
+     - 20.7 nA
+     - 4.32, 0.277
+     - 470 ns
+     - 0.0023 /s
+     - 0.39 mV rms
+   * - ss_cold
+     - 21.6 nA
+     - 3.66, 0.238
+     - 558 ns
+     - 16 /s
+     - 0.26 mV rms
+   * - ff_hot
+     - 19.8 nA
+     - 4.74, 0.328
+     - 430 ns
+     - 2e-8 /s
+     - 0.56 mV rms
+
+The largest shaper noise on the baseline for fewer than one false hold a second is therefore 0.26 mV rms, set by ss_cold, where the rise threshold lies closest to rest. It is an estimate from .noise: ngspice's devices are silent in transient, and the noise at x, 40 to 46 mV rms from 1 kHz to 100 MHz, is not small against the diode's slope, so the linear step from x to current is rough. The same bench gives a stop rate of 3.5 to 4.1 million a second, while the transient bench counts 0.5 million a second with the channel's own noise (noise.rst), so the estimate leans high.
+
+Droop
+-----
+
+Droop was run in tester mode with a 1500-clock hold, measured on vout over 100 us, from about 8 us into the hold, at each corner's own supply, at four held levels and three temperatures (``make droop-map``, extracted core). The bench sets ngspice's gmin to 1e-18 S, because the default 1e-12 S on the hold node's junctions draws about 1.8 pA and was most of the earlier figure (failure note droop_gmin). Its window resolves about 0.1 uV/us at the row's tolerance, and the figures below are signed (negative is falling).
+
+.. list-table:: Droop in uV/us (droop bench, extracted core)
+   :header-rows: 1
+
+   * - Corner, held level
+     - -40 C
+     - 27 C
+     - 85 C
+   * - tt, 10 mV
+     - 0.000
+     - 0.000
+     - -0.095
+   * - tt, 100 mV
+     - 0.000
+     - -0.001
+     - -0.096
+   * - tt, 300 mV
+     - 0.000
+     - 0.000
+     - -0.098
+   * - tt, 700 mV
+     - 0.000
+     - 0.000
+     - -0.100
+   * - ss_cold, 10 mV
+     - 0.000
+     - -0.001
+     - -0.095
+   * - ss_cold, 100 mV
+     - 0.000
+     - 0.000
+     - -0.095
+   * - ss_cold, 300 mV
+     - 0.000
+     - -0.001
+     - -0.096
+   * - ss_cold, 700 mV
+     - 0.000
+     - 0.000
+     - -0.100
+   * - ff_hot, 10 mV
+     - 0.003
+     - 0.004
+     - -0.082
+   * - ff_hot, 100 mV
+     - 0.001
+     - 0.000
+     - -0.086
+   * - ff_hot, 300 mV
+     - 0.000
+     - -0.001
+     - -0.089
+   * - ff_hot, 700 mV
+     - 0.000
+     - 0.000
+     - -0.100
+
+Droop is below the bench's resolution at -40 and 27 C, and about -0.1 uV/us at 85 C at every held level, from 0.15 to 0.17 pA of net leakage on 1.83 to 2.30 pF (the model bench's hold deck at ff_hot gives -0.150 pA at 0.5 V and -0.172 pA at 1.2 V).
+
+Overload
+--------
+
+A pulse of 900 mV (1.4 V at vin, above the 1.2 V input range) in the function bench's cycle (``signoff sim signoff/medhold.toml func --corner tt,ss_cold,ff_hot --at a1=0.9``, extracted core) is held at 1397.4 mV at tt, 1360.8 mV at ss_cold and 1401.1 mV at ff_hot against its 1400 mV peak. At ss_cold the gate leaves its range at 1.62 V, and the pedestal is -39.3 mV. The other pulses of the cycle are held as without the overload (worst -2.6, -5.3 and -2.0 mV). The function bench's own cycle covers the other cases: a 700 mV pulse 1 us before a hold ends gives no further hold, a pulse 2.1 us before SETTLE ends is discarded, one that peaks as reset falls is caught by the stop time-out, and the 100 mV pulses after them are held (row function). A 700 mV pulse 5 us into the hold of a 300 mV pulse moves the held value by less than 0.01 mV (row pileup).
+
+Model
+-----
+
+model/medhold_model.sv steps the loop 50 times a clock period, half a step off the clock's edges. The gate's current is Gm(v) (vsel - vout - Vos(v)) clipped between 0 and Imax, with vsel = vin while gate is high and 0 otherwise. The mirror's output against its input is a table on log scales, zero while ka is low. The hold node integrates that output less Ik while ka is high, plus the leakage at the held level, over Ch, and is cleared while reset is high and gate low. vout follows the hold node plus the buffer's offset with a first-order lag. Rise follows the mirror current above its threshold after the persistence, stop follows it below its threshold after the stop delay, the arm flag and the peak latch follow the latch cell's logic with its delay, and the hold node steps by the charge step when ka falls. The model has no parameter of its own. The model bench (bench/model.py) runs seven block decks in bench/model/ at the corner that signoff gives, through its header and netlist, and bench/model_params.py writes the parameter file.
+
+.. list-table:: Model parameters from block runs, and the agreement (model bench, extracted core and block schematics)
+   :header-rows: 1
+
+   * - Quantity
+     - tt
+     - ss_cold
+     - ff_hot
+   * - gate Gm over 0.5 to 1.2 V
+     - 157.6 to 188.2 uS
+     - 168.5 to 186.8 uS
+     - 147.7 to 177.3 uS
+   * - gate offset Vos over 0.5 to 1.2 V
+     - -2.88 to 0.79 mV
+     - -1.76 to 2.31 mV
+     - -1.01 to -0.44 mV
+   * - gate Imax
+     - 18.5 uA
+     - 13.8 uA
+     - 21.9 uA
+   * - mirror ratio at rest, resting current
+     - 9.03, 20.7 nA
+     - 10.06, 21.6 nA
+     - 8.26, 19.8 nA
+   * - mirror ratio at 5 uA
+     - 9.92
+     - 10.58
+     - 9.37
+   * - Ik
+     - 2.29 nA
+     - 2.15 nA
+     - 2.39 nA
+   * - Ch with the buffer's input
+     - 2.059 pF
+     - 2.304 pF
+     - 1.826 pF
+   * - leakage at 0.5 and 1.2 V
+     - 0.000525, -0.000553 pA
+     - 8.15e-05, -3.47e-06 pA
+     - -0.15, -0.172 pA
+   * - buffer offset over 0.5 to 1.2 V
+     - 0.21 to 1.50 mV
+     - 0.33 to 1.53 mV
+     - 0.10 to 1.83 mV
+   * - buffer time constant
+     - 15.5 ns
+     - 18.3 ns
+     - 13.9 ns
+   * - rise threshold, delay
+     - 89.3 nA, 470 ns
+     - 79.2 nA, 558 ns
+     - 93.7 nA, 430 ns
+   * - stop threshold, delay
+     - 5.73 nA, 246 ns
+     - 5.16 nA, 294 ns
+     - 6.48 nA, 211 ns
+   * - latch delay, stop to ka
+     - 0.49 ns
+     - 0.71 ns
+     - 0.32 ns
+   * - charge step when ka falls
+     - -0.102 mV
+     - 0.001 mV
+     - -0.264 mV
+   * - arm slope, stop slope (rows arm_slope, stop_slope)
+     - 3.57, 0.80 mV/us
+     - 2.42, 0.71 mV/us
+     - 4.71, 0.87 mV/us
+   * - model's held value, transistors' held value, 300 mV pulse
+     - 797.12, 797.86 mV
+     - 798.53, 799.27 mV
+     - 799.03, 799.72 mV
+   * - difference (row model_agreement)
+     - -0.74 mV
+     - -0.74 mV
+     - -0.69 mV
+
+The model's records run on the same block runs at each corner (``make model-runs``). The linearity run holds one pulse every 25 us at 70 amplitudes from 10 to 700 mV. The spectrum run takes 4 ms of pulses arriving at random at 30 kHz (seed 7), half of them a 450 mV line, a fifth a 120 mV line and the rest spread evenly from 20 to 300 mV, on 0.3 mV rms of CR-RC^4 shaper noise, and sorts each hold by the pulses that may own it. A hold shared by two pulses is a pile-up, and the pulses that find the channel busy are lost, so 57 to 58 percent of the pulses give a hold of their own at 30 kHz. Every run completed at every corner. Against the sweep of the transistors (signoff run, extracted core), the model's pedestal lies within 0.8 mV at tt and ff_hot over the ten amplitudes of the sweep, and within 2.2 mV at ss_cold, where at 700 mV the transistors hold -5.27 mV and the model -3.11 mV. There the gate runs close to its largest current on the pulse's steepest part, and the model's clipped straight line is kinder than the gate's large-signal curve, which the block runs measure only at rest and at +0.3 V. The model's row is held at 300 mV, where it agrees within 0.75 mV at every corner.
+
+.. list-table:: Model records (model_linearity and model_spectrum benches)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - pedestal, 70 amplitudes from 10 to 700 mV
+     - -2.96 to -0.76 mV
+     - -3.11 to -1.47 mV
+     - -2.53 to 0.26 mV
+   * - INL, endpoint fit, worst
+     - -1.99 mV
+     - 1.45 mV
+     - -0.46 mV
+   * - spectrum: pulses, holds, holds of one pulse
+     - 117, 78, 68
+     - 117, 77, 67
+     - 117, 78, 68
+   * - spectrum: held minus amplitude, mean and rms
+     - -2.06, 0.54 mV
+     - -2.30, 0.52 mV
+     - -0.92, 0.82 mV
+   * - 450 mV line: shift, FWHM
+     - -2.37, 0.79 mV
+     - -2.20, 0.77 mV
+     - -1.75, 0.78 mV
+   * - 120 mV line: shift, FWHM
+     - -1.54, 0.77 mV
+     - -2.66, 0.78 mV
+     - -0.09, 0.77 mV
+
+Plots
+-----
+
+The plots are made by ``make plots`` (doc/plots.py) from the runs of ``make plots-runs``: the sweep at the three corners and the function bench at tt (extracted core), the model's linearity runs and the droop map.
+
+.. image:: plot_pedestal.png
+
+.. image:: plot_inl.png
+
+.. image:: plot_hold.png
+
+.. image:: plot_droop.png
+
+.. image:: medhold_core_layout.png
+
+Verification
+------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - What it runs
+   * - signoff/medhold.toml
+     - every row above at its corners, and the faults tests/faults/buf_miller_cap_decimal.patch (buffer_stability), tests/faults/seq_discard_window_short.patch (sequencer_bench) and tests/faults/cmp_stop_sink_short.patch (stop_slope, a slip that moves a figure of the model bench through its block runs)
+   * - signoff/core.toml
+     - DRC, LVS and extraction of the drawn core, the row core_gm_ratio, and the layout fault tests/faults/layout_dummy_on_x.patch
+   * - make test
+     - the measurement scripts' tests, the sequencer's testbench around the model, and Yosys synthesis of the sequencer
+   * - make model-runs, make droop-map, make noise
+     - the records above that are too long for CI
