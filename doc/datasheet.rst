@@ -517,7 +517,7 @@ model/medhold_model.sv steps the loop 50 times a clock period, half a step off t
      - -0.74 mV
      - -0.69 mV
 
-The model's records run on the same block runs at each corner (``make model-runs``). The linearity run holds one pulse every 25 us at 70 amplitudes from 10 to 700 mV. The spectrum run takes 4 ms of pulses arriving at random at 30 kHz (seed 7), half of them a 450 mV line, a fifth a 120 mV line and the rest spread evenly from 20 to 300 mV, on 0.3 mV rms of CR-RC^4 shaper noise, and sorts each hold by the pulses that may own it. A hold shared by two pulses is a pile-up, and the pulses that find the channel busy are lost, so 57 to 58 percent of the pulses give a hold of their own at 30 kHz. Every run completed at every corner. Against the sweep of the transistors (signoff run, extracted core), the model's pedestal lies within 0.8 mV at tt and ff_hot over the ten amplitudes of the sweep, and within 2.2 mV at ss_cold, where at 700 mV the transistors hold -5.27 mV and the model -3.11 mV. There the gate runs close to its largest current on the pulse's steepest part, and the model's clipped straight line is kinder than the gate's large-signal curve, which the block runs measure only at rest and at +0.3 V. The model's row is held at 300 mV, where it agrees within 0.75 mV at every corner.
+The model's records run on the same block runs at each corner (``make model-runs``). The linearity run holds one pulse every 25 us at 70 amplitudes from 10 to 700 mV. The spectrum run takes 4 ms of pulses arriving at random at 30 kHz (seed 7), half of them a 450 mV line, a fifth a 120 mV line and the rest spread evenly from 20 to 300 mV, on 0.3 mV rms of CR-RC^4 shaper noise, and sorts each hold by the pulses that may own it. A hold shared by two pulses is a pile-up, and the pulses that find the channel busy are lost, so 57 to 58 percent of the pulses give a hold of their own at 30 kHz. Every run completed at every corner. Against the sweep of the transistors (signoff run, extracted core), the model's pedestal lies within 0.9 mV at tt and 0.75 mV at ff_hot over the ten amplitudes of the sweep, and within 2.2 mV at ss_cold, where at 700 mV the transistors hold -5.27 mV and the model -3.11 mV. There the gate runs close to its largest current on the pulse's steepest part, and the model's clipped straight line is kinder than the gate's large-signal curve, which the block runs measure only at rest and at +0.3 V. The model's row is held at 300 mV, where it agrees within 0.75 mV at every corner.
 
 .. list-table:: Model records (model_linearity and model_spectrum benches)
    :header-rows: 1
