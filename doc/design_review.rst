@@ -76,7 +76,7 @@ The plan was reviewed before any circuit was drawn, by reading and hand calculat
 Review of the first cut
 -----------------------
 
-The first cut met every locked row at tt, ss_cold and ff_hot on the schematic. Running single benches at crossings of the specification's ranges (``signoff sim signoff/medhold.toml BENCH --corner C --at ...``) and reading the cells found F1 to F5. The changes that followed alter the loop's quantities (Gm, k at rest, Cx and the gate's tail), so the specification and the changed plan went to a reviewer who had no part in them and who ran its own decks on the candidate cells; R13 to R17 are its findings. The crossings and the aims for margin are tabulated in corners.rst.
+The first cut met every locked row at tt, ss_cold and ff_hot on the schematic. Running single benches at crossings of the specification's ranges (``signoff sim signoff/medhold.toml BENCH --corner C --at ...``) and reading the cells found F1 to F5. The changes that followed alter the loop's quantities (Gm, k at rest, Cx and the gate's tail), so the specification and the changed plan went to a reviewer who had no part in them and who ran its own decks on the candidate cells; R13 to R17 are its findings. F6 to F9 were found when the first cut's plan for the model, the sequencer's bench and the noise was read against the specification. The crossings and the aims for margin are tabulated in corners.rst.
 
 .. list-table::
    :header-rows: 1
@@ -137,3 +137,23 @@ The first cut met every locked row at tt, ss_cold and ff_hot on the schematic. R
      - documentation
      - Comments and figures corrected.
      - reading of the cells
+   * - F6
+     - The noise bench's 200 us of baseline gives no rate that matters to a spectrometer: one false hold a second is one in 5,000 such runs, and ngspice's transient has no device noise.
+     - unknown false-hold rate
+     - The model_noise bench takes the noise at x from .noise (shaper part through the loop's gain, and the channel's own), turns it into mirror current with the diode's slope and bounds the arming rate by Rice's formula on the current averaged over the rise persistence. At 0.3 mV rms of shaper noise the bound is 0.0023, 16 and 2e-8 false holds a second at tt, ss_cold and ff_hot, and the largest shaper noise for one a second is 0.26 mV rms, set by ss_cold (datasheet, Noise and false holds).
+     - model_noise bench at the three corners (make model-runs), noise bench (make noise)
+   * - F7
+     - Droop was known only while holding 700 mV. A low held value puts a larger drain voltage on M2, and nothing showed droop against the held level or against temperature. The map, once run, also showed droop nearly the same at -40 C as at 85 C, which is ngspice's default gmin of 1e-12 S on the hold node's junctions, not leakage.
+     - droop unknown over the range, and the droop row's figure mostly an artefact
+     - The droop bench takes the held level as a parameter and sets gmin to 1e-18 S (failure note droop_gmin). At 10, 100, 300 and 700 mV, -40, 27 and 85 C and the three corners, droop is below the bench's 0.1 uV/us resolution at -40 and 27 C and about -0.1 uV/us at 85 C.
+     - droop bench (rows droop, droop_stretch), make droop-map
+   * - F8
+     - The sequencer's Icarus check looked for unknown outputs at one instant under rst_n, while the specification asks for a reset test that fails on any unknown output.
+     - an unknown output after reset could pass
+     - The sequencer's testbench around the model monitors gate, hold and reset on every change and every clock edge from the first edge of the power-up reset, asserts rst_n off the clock edge at 21 points of every state, and checks the timing table at every edge.
+     - seq bench (row sequencer_bench, 321 checks), fault tests/faults/seq_discard_window_short.patch
+   * - F9
+     - The sequencer's power was counted nowhere, and the channel with its sequencer must stay within 160 uW. With every input toggling on one clock in ten the flow reports 48.0 uW, 164.8 uW with the transistors.
+     - channel over its power limit with its logic, if that activity held
+     - The flow bench simulates the routed netlist in Icarus over 10 ms of events at 30 kHz and reads its switching into OpenROAD: 28.8 uW at tt and 10 MHz, almost all clock tree and the flip-flops' clock power, so the channel and its sequencer draw 145.6 uW.
+     - flow bench (power_uw), power bench (row power), datasheet, Power

@@ -43,20 +43,26 @@ The figures below are from `signoff run signoff/medhold.toml` on the tree that c
 | inl, endpoint fit | ±3.5 mV | -1.51 mV | 2.995 mV | 0.29 mV | extracted core | sweep |
 | inl, schematic core | ±3.5 mV | -1.49 mV | 2.72 mV | | schematic | sweep |
 | pedestal_mismatch, share within 15 mV | at least 0.95 | | 1.00 (40 of 40) | | extracted core | mc |
-| droop at 85 C, 1.62 and 1.98 V | 50 uV/us | 1.06, 0.88 uV/us | 0.95, 0.79 uV/us | 1.18, 0.98 uV/us | extracted core | droop |
+| droop at 85 C, 1.62 and 1.98 V | 50 uV/us | 0.10, 0.10 uV/us | 0.10, 0.10 uV/us | 0.10, 0.10 uV/us | extracted core | droop |
 | pileup shift | 1 mV | 0.00 mV | 0.00 mV | 0.00 mV | extracted core | pileup |
 | power, worst of tracking, holding and a 700 mV event | 160 uW | 116.8 uW | | | extracted core | power |
 | loop_stability, phase margin | at least 45 deg | 50.8 deg | 52.7 deg | 55.0 deg | extracted core | loop |
 | loop_stability, schematic core | at least 45 deg | 57.3 deg | 59.3 deg | 61.3 deg | schematic | loop |
 | buffer_stability, phase margin | at least 60 deg | 80.9 deg | 96.9 deg | 69.8 deg | schematic | buf |
+| model_agreement, model's held value minus the transistors', 300 mV | ±2 mV | -0.74 mV | -0.74 mV | -0.69 mV | model and extracted core | model |
+| arm_slope, hold node's slope at which rise arms | 0 to 9.25 mV/us | 3.57 mV/us | 2.42 mV/us | 4.71 mV/us | block runs, extracted core | model |
+| stop_slope, hold node's falling slope at which stop rises | 0 to 4.6 mV/us | 0.80 mV/us | 0.71 mV/us | 0.87 mV/us | block runs, extracted core | model |
+| sequencer_bench, failures | 0 | 0 of 321 checks | | | RTL and model | seq |
+| sequencer_slack, slow and fast corners, 5% derate | at least 0 ns | 0.145 ns | | | routed netlist | flow |
+| sequencer_routing, violations | 0 | 0 | | | routed netlist | flow |
 | loop_stability_cold (ff, -40 C, 1.98 V) | at least 45 deg | | | 44.3 deg, open | extracted core | loop |
 | loop_stability_cold, schematic core | at least 45 deg | | | 51.8 deg | schematic | loop |
 | loop_stability_mismatch (same crossing, 20 samples) | at least 45 deg | | | worst 31.9 deg, 13 below, open | extracted core | loop |
 | small_pulse_mismatch (10 mV, 20 samples) | ±15 mV | | | 3 samples hold nothing, open | extracted core | mc |
 | pedestal_typical_stretch | ±3 mV | -2.28 mV | | | extracted core | sweep |
-| droop_stretch | 10 uV/us | 1.06 uV/us | 0.95 uV/us | 1.18 uV/us | extracted core | droop |
+| droop_stretch | 10 uV/us | 0.10 uV/us | 0.10 uV/us | 0.10 uV/us | extracted core | droop |
 
-Every locked transistor row is met at every corner on the extracted core. The three rows of the project's own at the bottom of the open list are not met, and signoff/pending carries each with its figure: the loop's margin at fast process and -40 C loses about 8 degrees to the drawn core, and the mirror ratio at rest rests on a single M2 unit whose mismatch moves both the loop's margin and the arming of the smallest pulse. The rows of the real-number model and the sequencer's flow have no bench yet. doc/corners.rst gives the crossings of the specification's ranges and the margins against the aims.
+Every row of the specification is met at every corner, the transistor rows on the extracted core. The droop figures are at the droop bench's resolution of about 0.1 uV/us. The three rows of the project's own at the bottom of the open list are not met, and signoff/pending carries each with its figure: the loop's margin at fast process and -40 C loses about 8 degrees to the drawn core, and the mirror ratio at rest rests on a single M2 unit whose mismatch moves both the loop's margin and the arming of the smallest pulse. With its sequencer (28.8 uW from the flow, at the switching of a gate-level run) the channel draws 145.6 uW at tt. doc/datasheet.rst gives every figure with its run, the model's records, noise, droop against level and temperature, and overload, and doc/corners.rst the crossings of the specification's ranges and the margins against the aims.
 
 ## Layout
 
@@ -85,7 +91,7 @@ x and hold couple by 0.18 fF. The loop loses about 1 deg of phase margin for eve
 
 ## Use
 
-The tools are ngspice with XSPICE and d_cosim, Icarus Verilog, Yosys with read_slang, Python 3 with numpy and pytest, and `signoff`, the project's sign-off command, which the project needs and does not contain. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The tools are ngspice with XSPICE and d_cosim, Icarus Verilog, Yosys with read_slang, OpenROAD-flow-scripts with the sky130hd platform (at $FLOW_HOME), Python 3 with numpy and pytest (matplotlib for `make plots`), and `signoff`, the project's sign-off command, which the project needs and does not contain. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 Run the channel at tt, from power-up through nine pulses, and print what it held (peak_mv_N, held_mv_N, err_mv_N):
 
@@ -97,13 +103,17 @@ Run the tests (measurement scripts, noise generator, the sequencer's testbench a
 
 `make seq-bench` runs the sequencer's testbench alone (bench/seq/run.sh). It drives the real-number model with CR-RC⁴ pulses, lets the model's pk and stop drive the sequencer, and checks every state length against the timing table, the held output, the discard window, the stop time-out, tester counts and asynchronous resets in every state. It prints its failures and checks as `failures = N` and `checks = M`, and signoff judges failures in the row sequencer_bench.
 
+The real-number model (model/medhold_model.sv) takes its parameters from block runs at the corner (bench/model_params.py and the decks in bench/model/), and the model bench compares it with the transistors on a 300 mV pulse (`signoff sim signoff/medhold.toml model --corner tt`). `make model-runs` runs the model's 70-amplitude linearity, a 4 ms spectrum and the false-hold estimate from .noise at the three corners, `make droop-map` runs droop against the held level and temperature, and `make plots` remakes the datasheet's plots from those runs and `make plots-runs`. `make model-params` rewrites the sequencer bench's parameter file from the block runs at tt. `make flow` takes the sequencer through the stock OpenROAD flow (flow/run.sh).
+
 `make signoff` runs every check at every corner on both configurations (signoff/medhold.toml and signoff/core.toml), as CI does (.ci/run), and `make noise` runs the two noise benches. bench/crossings.toml adds the crossings of the specification's ranges as corners for single runs outside CI (`signoff sim bench/crossings.toml BENCH --corner NAME --samples 0`). Decks are in bench/, and `signoff sim signoff/medhold.toml BENCH --corner tt` runs one of them.
 
 ## Documents
 
-- doc/design_review.rst: the review of the plan (R1 to R12), of the first cut (F1 to F5) and of the changed core (R13 to R17), with the run that covers each finding
+- doc/datasheet.rst: the channel as a reference manual, with every row at every corner and the run that made it
+- doc/design_review.rst: the review of the plan (R1 to R12), of the first cut (F1 to F9) and of the changed core (R13 to R17), with the run that covers each finding
 - doc/corners.rst: the crossings of the specification's ranges, the margins against their aims, and the mismatch spreads
 - doc/noise.rst: baseline noise and the channel's own noise
 - doc/failures/: one note for each design failure met, with its cause and fix
 - doc/medhold_core_layout.png: the drawn core, made by layout/medhold_core.py
+- doc/plot_*.png: the datasheet's plots, made by doc/plots.py
 - signoff/pending: every row and part that is not met or not built yet
