@@ -11,6 +11,9 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import post  # noqa: E402
+
 DECK_DIR = Path(__file__).resolve().parent / "model"
 DECKS = ["mirror", "gate", "hold", "buf", "cmp", "latch", "ka"]
 PARALLEL_RUNS = 2
@@ -131,22 +134,10 @@ def scalar(results, key):
 
 
 def read_columns(path):
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise MeasureError(f"{path}: fewer than two rows of data")
-    names = [re.sub(r"^v\((.*)\)$", r"\1", name).lower() for name in lines[0]]
     try:
-        data = np.array([[float(word) for word in line] for line in lines[1:]])
-    except ValueError as error:
-        raise MeasureError(f"{path}: {error}") from None
-    if data.ndim != 2 or data.shape[1] != len(names):
-        raise MeasureError(f"{path}: rows and header differ in length")
-    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) < 0):
-        raise MeasureError(f"{path}: non-finite values or time running back")
-    return dict(zip(names, data.T))
+        return post.read_table(path)
+    except post.MeasureError as error:
+        raise MeasureError(str(error)) from None
 
 
 # measurements
