@@ -336,7 +336,7 @@ Noise and false holds
 
 The channel's input-referred density at 159 kHz, the peak of the shaper's noise, is 27.4 nV/sqrt(Hz) at tt, 23.6 at ss_cold and 31.0 at ff_hot (noise_ac bench, extracted core; noise.rst). The transient noise bench found no hold, pk or rise edge in 200 us of 0.3 mV rms shaper noise, with and without the channel's own white noise, at the three corners and three crossings. 200 us can show no rate near one a second, so the false-hold rate is estimated from .noise by Rice's formula (model_noise bench, ``make model-runs``).
 
-The comparator watches x, whose voltage gives the current that the gate draws from the mirror. The bench takes the noise at x from .noise while the channel tracks at the baseline, the shaper's part through the loop's gain to x and the channel's own part, and turns it into mirror current with the diode's slope, which it finds from the comparator's two reference voltages at the operating point (47 to 52 mV an e-fold). A hold needs rise first, and rise must last for its persistence T, so the rate at which the current averaged over T rises through the rise threshold bounds the rate of false holds from above. Stop is crossed millions of times a second by the loop's own noise, which is why the latch is armed by rise alone.
+The comparator watches x, whose voltage gives the current that the gate draws from the mirror. The bench takes the noise at x from .noise while the channel tracks at the baseline, the shaper's part through the loop's gain to x and the channel's own part, and turns it into mirror current with the diode's slope, which it finds from the comparator's two reference voltages at the operating point (47.6 to 51.9 mV an e-fold). A hold needs rise first, and rise must last for its persistence T, so the rate at which the current averaged over T rises through the rise threshold bounds the rate of false holds from above. Stop is crossed millions of times a second by the loop's own noise, which is why the latch is armed by rise alone.
 
 .. list-table:: Estimate from .noise (model_noise bench, extracted core and block schematics)
    :header-rows: 1
@@ -429,7 +429,7 @@ Droop was run in tester mode with a 1500-clock hold, measured on vout over 100 u
      - 0.000
      - -0.100
 
-Droop is below the bench's resolution at -40 and 27 C, and about -0.1 uV/us at 85 C at every held level, from 0.15 to 0.17 pA of net leakage on 1.83 to 2.30 pF (the model bench's hold deck at ff_hot gives -0.150 pA at 0.5 V and -0.172 pA at 1.2 V).
+Droop is below the bench's resolution at -40 and 27 C, and about -0.1 uV/us at 85 C at every held level. At ff_hot the model bench's hold deck gives a net leakage of -0.150 pA at 0.5 V and -0.172 pA at 1.2 V, which on its 1.83 pF is -0.08 to -0.09 uV/us.
 
 Overload
 --------
