@@ -363,3 +363,69 @@ Every sample's figure is in build/signoff/medhold/spec/values.csv after a signof
      - open
 
 The spread of the loop's margin comes from the mirror ratio at rest. M2 is one 1.12/0.35 um unit in weak inversion, so its threshold mismatch moves ln k by about 0.3 when cold, and the ratio of the mirror pole to the loop's unity gain goes as k squared. The same unit sets the current that reaches hold against the rise reference, which is why three samples never arm on the smallest pulse (failure note cmp_small_pulse_mismatch). Both rows stay open until the ratio rests on more than one output unit.
+
+Attempts at the mismatch rows
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each attempt below changed the cells in a scratch copy of the tree and ran the rows' own runs on the core's schematic, since the drawn core was not redrawn for them: ``signoff sim signoff/medhold.toml loop --corner ff_hot --at temp=-40 --samples 20 --schematic`` (loop_stability_mismatch, and loop_stability_cold from the nominal sample) and ``signoff sim signoff/medhold.toml mc --corner ff_hot --at a1=0.01 --samples 20 --schematic`` (small_pulse_mismatch). The landed design, run the same way, is the baseline. The false-hold figure is the largest shaper noise for one false hold a second at tt from the model_noise bench of the tree that the attempts started from, whose estimate then used the hold node's slope rather than the noise at x (0.40 mV rms for the baseline in that form). The loop's margins on the schematic lie about 7.5 degrees above the extracted core's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Loop, nominal and worst of 20 (deg), samples under 45
+     - 10 mV pulse, samples held, spread
+     - Cost
+   * - baseline
+     - landed cells
+     - 51.8, 38.4, 5
+     - 19 of 20, -6.28 to 6.79 mV
+     - false-hold limit 0.40 mV
+   * - 1
+     - M2 as two series pairs of units in parallel (same ratio, four times the area)
+     - 42.4, 33.7, 13
+     - 20 of 20, -6.22 to 6.81 mV
+     - the extra gate area on x costs 9 degrees nominal
+   * - 2
+     - M2 at 2.24/0.7 um (same W/L, four times the area)
+     - 86.0, 84.2, 0
+     - 20 of 20, -9.09 to 5.02 mV
+     - M2's drain conductance drops the ratio: pedestal -216 mV and INL 63 mV at ss_cold
+   * - 3
+     - Ik 4 nA (the core's keep-alive sink 10:2)
+     - 61.4, 48.1, 0
+     - 20 of 20, -6.57 to 6.44 mV
+     - arm slope 2.47 mV/us, false-hold limit 0.22 mV
+   * - 4
+     - Ik 4 nA and a rise reference of four units
+     - 61.5, 49.8, 0
+     - 18 of 20, -6.80 to 6.41 mV
+     - false-hold limit 0.40 mV, but two small pulses lost
+   * - 5
+     - rise comparator's input pair at 2/1 um instead of 1/0.5 um, for less offset
+     - 49.9, 37.6, 6
+     - 19 of 20, -6.27 to 6.77 mV
+     - not run beyond the two rows
+   * - 6
+     - attempt 5 and a rise reference of eleven units on four copies (7.3 nA a unit)
+     - 49.7, 38.2, 6
+     - 20 of 20, -6.24 to 6.81 mV
+     - false-hold limit 0.33 mV
+   * - 7
+     - attempt 5, Ik 4 nA in the core, and a rise reference of eleven units on five copies
+     - 59.4, 47.3, 0
+     - 19 of 20, -7.03 to 6.46 mV
+     - false-hold limit 0.32 mV
+   * - 8
+     - as 7, with the rise comparator's pair at 4/1 um
+     - 57.1, 45.0, 0
+     - 20 of 20, -7.01 to 6.45 mV
+     - false-hold limit 0.32 mV
+   * - 9
+     - as 8, with Ik's doubling taken in the bias block (a second output unit of the keep-alive reference) rather than in the core
+     - 57.0, 43.9, 1
+     - 20 of 20, -6.68 to 6.31 mV
+     - pedestal -3.86 mV and INL 2.81 mV at ss_cold, power 117.1 uW at tt, false-hold limit 0.33 mV
+
+A larger M2 alone either loads x (attempt 1) or loses the ratio to its own drain conductance (attempt 2). A larger keep-alive current raises the resting mirror current, which moves the mirror pole up and the ratio at rest into moderate inversion, so its mismatch falls; with the rise reference raised to match, the loop's worst sample reaches 43.9 to 45.0 degrees and every small pulse is held, on the schematic (attempts 8 and 9). On the extracted core, which adds about 8 fF to x and loses about 7.5 degrees, the same change would leave the worst sample near 37 degrees, so loop_stability_mismatch stays out of reach without a lower capacitance at x or a faster buffer. small_pulse_mismatch is met on the schematic by attempts 6, 8 and 9. Attempt 9 changes only the bias and comparator schematics, so it needs no new drawing, but it has not yet been run on the extracted core, at the other corners or through the noise estimate of the landed tree, and it is not landed. Both rows stay open with their figures from the landed design.
