@@ -428,4 +428,4 @@ Each attempt below changed the cells in a scratch copy of the tree and ran the r
      - 20 of 20, -6.68 to 6.31 mV
      - pedestal -3.86 mV and INL 2.81 mV at ss_cold, power 117.1 uW at tt, false-hold limit 0.33 mV
 
-A larger M2 alone either loads x (attempt 1) or loses the ratio to its own drain conductance (attempt 2). A larger keep-alive current raises the resting mirror current, which moves the mirror pole up and the ratio at rest toward moderate inversion, so its mismatch matters less. Alone (attempt 3) it meets both rows on the schematic, with a worst sample of 48.1 degrees and every small pulse held, but the rise threshold then sits only 2.47 mV/us above rest and the false-hold limit falls to 0.22 mV rms, below the 0.3 mV of shaper noise that the channel is specified with. With the rise reference raised to keep that limit near 0.32 mV, the worst sample falls to 43.9 to 47.3 degrees (attempts 7 to 9). On the extracted core, which adds about 8 fF to x and loses about 7.5 degrees, these would leave the worst sample between about 36 and 41 degrees, so loop_stability_mismatch stays out of reach without a lower capacitance at x or a faster buffer. small_pulse_mismatch is met on the schematic by attempts 6, 8 and 9. Attempt 9 changes only the bias and comparator schematics, so it needs no new drawing, but it has not yet been run on the extracted core, at the other corners or through the noise estimate of the landed tree, and it is not landed. Both rows stay open with their figures from the landed design.
+A larger M2 alone either loads x (attempt 1) or loses the ratio to its own drain conductance (attempt 2). A larger keep-alive current raises the resting mirror current, which moves the mirror pole up and the ratio at rest toward moderate inversion, so its mismatch matters less. Alone (attempt 3) it meets both rows on the schematic, with a worst sample of 48.1 degrees and every small pulse held, but the rise threshold then sits only 2.47 mV/us above rest and the false-hold limit falls to 0.22 mV rms, below the 0.3 mV of shaper noise that the noise and spectrum runs assume. With the rise reference raised to keep that limit near 0.32 mV, the worst sample falls to 43.9 to 47.3 degrees (attempts 7 to 9). On the extracted core, which adds about 8 fF to x and loses about 7.5 degrees, these would leave the worst sample between about 36 and 41 degrees, so loop_stability_mismatch stays out of reach without a lower capacitance at x or a faster buffer. small_pulse_mismatch is met on the schematic by attempts 6, 8 and 9. Attempt 9 changes only the bias and comparator schematics, so it needs no new drawing, but it has not yet been run on the extracted core, at the other corners or through the noise estimate of the landed tree, and it is not landed. Both rows stay open with their figures from the landed design.
