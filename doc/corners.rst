@@ -362,70 +362,185 @@ Every sample's figure is in build/signoff/medhold/spec/values.csv after a signof
      - 31.9 to 64.9 deg, mean 44.1 deg, sigma 9.8 deg, 13 samples under 45 deg
      - open
 
-The spread of the loop's margin comes from the mirror ratio at rest. M2 is one 1.12/0.35 um unit in weak inversion, so its threshold mismatch moves ln k by about 0.3 when cold, and the ratio of the mirror pole to the loop's unity gain goes as k squared. The same unit sets the current that reaches hold against the rise reference, which is why three samples never arm on the smallest pulse (failure note cmp_small_pulse_mismatch). Both rows stay open until the ratio rests on more than one output unit.
+The spread of the loop's margin comes from the mirror ratio at rest. M2 is one 1.12/0.35 um unit in weak inversion, so its threshold mismatch moves ln k by about 0.3 when cold, and the ratio of the mirror pole to the loop's unity gain goes as k squared. The same unit sets the current that reaches hold against the rise reference, which is why three samples never arm on the smallest pulse (failure note cmp_small_pulse_mismatch). The attempts below show that the rise stage's input pair weighs more than M2 in that row.
 
 Attempts at the mismatch rows
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Each attempt below changed the cells in a scratch copy of the tree and ran the rows' own runs on the core's schematic, since the drawn core was not redrawn for them: ``signoff sim signoff/medhold.toml loop --corner ff_hot --at temp=-40 --samples 20 --schematic`` (loop_stability_mismatch, and loop_stability_cold from the nominal sample) and ``signoff sim signoff/medhold.toml mc --corner ff_hot --at a1=0.01 --samples 20 --schematic`` (small_pulse_mismatch). The landed design, run the same way, is the baseline. The false-hold figure is the largest shaper noise for one false hold a second at tt from the model_noise bench of the tree that the attempts started from, whose estimate then used the hold node's slope rather than the noise at x (0.40 mV rms for the baseline in that form). The loop's margins on the schematic lie about 7.5 degrees above the extracted core's.
+Each attempt was a scratch copy of the cells, run from a copy of the tree with
+
+::
+
+   signoff sim signoff/medhold.toml loop --corner ff_hot --at temp=-40 --samples 20 --schematic -j 2
+   signoff sim signoff/medhold.toml mc --corner ff_hot --at a1=0.01 --samples 20 --schematic -j 2
+   signoff sim signoff/medhold.toml model_noise --corner tt --schematic
+
+and, for the nominal cost, the sweep bench at ss_cold and the power bench at tt with ``--samples 0``. The loop run also gives the nominal margin at ff, -40 C and 1.98 V. Attempts that leave the core alone (6, 9 and 10) were also run without ``--schematic``, on the core as drawn. The false-hold figure is the largest shaper rms for one false hold a second from model_noise, an estimate from .noise by Rice's formula with the comparator's persistence, and the aim is 0.3 mV or more. Its block runs came from the model's parameter script, which is not yet part of this tree. Changing the number of devices changes each sample's draw, so a sample number names a different draw in each attempt.
+
+The loop's margin in a sample follows the mirror ratio at rest k and the keep-alive current Ik. Over the landed design's 20 samples (schematic core, operating point of each loop deck) the margin fits 49.9 + 33.0 ln(k/7.9) + 15.4 ln(Ik/2.14 nA) degrees within 3.0 degrees rms, with a spread of 0.19 in ln k and 0.20 in ln Ik. Nominally k is 7.9 there, not 10, because of M2's larger Vsd.
+
+For the small pulse the figure that matters is the arm slope, M2's current above Ik at the rise threshold. It was found per sample from the cmp bench's set-up at ff_hot (schematic, DC sweep of the current drawn from x), and the mismatch of one group of devices at a time was removed through the kit's mult instance parameter, which scales only the mismatch term. The table gives the spread of the per-sample change in ln of the arm slope.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices without mismatch
+     - Landed design
+     - Attempt 7
+   * - none (spread of ln of the arm slope)
+     - 0.43
+     - 0.27
+   * - rise stage of the comparator
+     - 0.32 (input pair 0.30, loads 0.13)
+     - 0.20
+   * - M2
+     - 0.19
+     - 0.23
+   * - rise reference chain and its bias
+     - 0.14
+     - 0.13
+   * - keep-alive chain
+     - 0.03
+     - 0.05
+
+The results on the schematic core follow. Loop margins are in degrees, and the small pulse's spread is the held error of the samples that hold.
 
 .. list-table::
    :header-rows: 1
 
    * - Attempt
      - Change
-     - Loop, nominal and worst of 20 (deg), samples under 45
-     - 10 mV pulse, samples held, spread
-     - Cost
-   * - baseline
-     - landed cells
-     - 51.8, 38.4, 5
+     - Loop mismatch, worst, below 45 deg (nominal)
+     - Small pulse, holds, spread
+     - Nominal cost
+   * - landed
+     - none
+     - 38.4, 5 of 20 (51.8)
      - 19 of 20, -6.28 to 6.79 mV
-     - false-hold limit 0.40 mV
+     - false hold 0.398 mV at 3.59 mV/us, pedestal -3.71 mV and INL 2.72 mV at ss_cold, 116.9 uW
    * - 1
-     - M2 as two series pairs of units in parallel (same ratio, four times the area)
-     - 42.4, 33.7, 13
+     - M2 as two series pairs of 1.12/0.35 units
+     - 33.7, 13 of 20 (42.4)
      - 20 of 20, -6.22 to 6.81 mV
-     - the extra gate area on x costs 9 degrees nominal
+     - loop margin -9.4 deg (failure note Output unit of the mirror enlarged for matching)
    * - 2
-     - M2 at 2.24/0.7 um (same W/L, four times the area)
-     - 86.0, 84.2, 0
+     - M2 one 2.24/0.7 device
+     - 84.2, 0 of 20 (86.0, unity gain 0.26 MHz)
      - 20 of 20, -9.09 to 5.02 mV
-     - M2's drain conductance drops the ratio: pedestal -216 mV and INL 63 mV at ss_cold
+     - k at rest 66, pedestal -216 mV and INL 63 mV at ss_cold
    * - 3
-     - Ik 4 nA (the core's keep-alive sink 10:2)
-     - 61.4, 48.1, 0
+     - Ik 4 nA, two keep-alive sink units
+     - 48.1, 0 of 20 (61.4)
      - 20 of 20, -6.57 to 6.44 mV
-     - arm slope 2.47 mV/us, false-hold limit 0.22 mV
+     - false hold 0.218 mV at 2.47 mV/us, missed
    * - 4
-     - Ik 4 nA and a rise reference of four units
-     - 61.5, 49.8, 0
+     - as 3, rise reference four units at 10 nA
+     - 49.8, 0 of 20 (61.5)
      - 18 of 20, -6.80 to 6.41 mV
-     - false-hold limit 0.40 mV, but two small pulses lost
+     - false hold 0.404 mV at 3.61 mV/us
    * - 5
-     - rise comparator's input pair at 2/1 um instead of 1/0.5 um, for less offset
-     - 49.9, 37.6, 6
+     - rise stage input pair 2/1
+     - 37.6, 6 of 20 (49.9)
      - 19 of 20, -6.27 to 6.77 mV
-     - not run beyond the two rows
+     - false hold 0.395 mV at 3.57 mV/us
    * - 6
-     - attempt 5 and a rise reference of eleven units on four copies (7.3 nA a unit)
-     - 49.7, 38.2, 6
+     - as 5, rise reference eleven units at 7.3 nA
+     - 38.2, 6 of 20 (49.7)
      - 20 of 20, -6.24 to 6.81 mV
-     - false-hold limit 0.33 mV
+     - false hold 0.331 mV at 3.15 mV/us
    * - 7
-     - attempt 5, Ik 4 nA in the core, and a rise reference of eleven units on five copies
-     - 59.4, 47.3, 0
+     - as 6 with Ik 4 nA in the core, rise reference at 9.1 nA
+     - 47.3, 0 of 20 (59.4)
      - 19 of 20, -7.03 to 6.46 mV
-     - false-hold limit 0.32 mV
+     - false hold 0.321 mV at 3.07 mV/us
    * - 8
-     - as 7, with the rise comparator's pair at 4/1 um
-     - 57.1, 45.0, 0
+     - as 7 with the rise stage input pair 4/1
+     - 45.0, 0 of 20 (57.1)
      - 20 of 20, -7.01 to 6.45 mV
-     - false-hold limit 0.32 mV
+     - false hold 0.323 mV at 3.08 mV/us
    * - 9
-     - as 8, with Ik's doubling taken in the bias block (a second output unit of the keep-alive reference) rather than in the core
-     - 57.0, 43.9, 1
+     - as 8 with Ik doubled in the bias (a second keep-alive reference unit) and not in the core
+     - 43.9, 1 of 20 (57.0)
      - 20 of 20, -6.68 to 6.31 mV
-     - pedestal -3.86 mV and INL 2.81 mV at ss_cold, power 117.1 uW at tt, false-hold limit 0.33 mV
+     - false hold 0.326 mV at 3.09 mV/us, pedestal -3.86 mV and INL 2.81 mV at ss_cold, 117.1 uW
+   * - 10
+     - as 9 with Ik 6 nA, rise reference at 10.9 nA, stop reference at 2.5 nA a unit
+     - not run
+     - not run
+     - not run
 
-A larger M2 alone either loads x (attempt 1) or loses the ratio to its own drain conductance (attempt 2). A larger keep-alive current raises the resting mirror current, which moves the mirror pole up and the ratio at rest toward moderate inversion, so its mismatch matters less. Alone (attempt 3) it meets both rows on the schematic, with a worst sample of 48.1 degrees and every small pulse held, but the rise threshold then sits only 2.47 mV/us above rest and the false-hold limit falls to 0.22 mV rms, below the 0.3 mV of shaper noise that the noise and spectrum runs assume. With the rise reference raised to keep that limit near 0.32 mV, the worst sample falls to 43.9 to 47.3 degrees (attempts 7 to 9). On the extracted core, which adds about 8 fF to x and loses about 7.5 degrees, these would leave the worst sample between about 36 and 41 degrees, so loop_stability_mismatch stays out of reach without a lower capacitance at x or a faster buffer. small_pulse_mismatch is met on the schematic by attempts 6, 8 and 9. Attempt 9 changes only the bias and comparator schematics, so it needs no new drawing, but it has not yet been run on the extracted core, at the other corners or through the noise estimate of the landed tree, and it is not landed. Both rows stay open with their figures from the landed design.
+The rise reference densities are per replica unit. Attempts 6, 9 and 10 leave the core alone, so they were also run on the core as drawn, which stands for the design as signoff would judge it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Loop mismatch, worst, below 45 deg (nominal)
+     - Small pulse, holds, spread
+     - False hold at tt
+   * - landed
+     - 31.9, 13 of 20 (44.3)
+     - 17 of 20, -5.31 to 5.34 mV
+     - 0.386 mV at 3.57 mV/us
+   * - 6
+     - not run (42.8)
+     - 20 of 20, -5.30 to 5.27 mV
+     - not run
+   * - 9
+     - 39.0, 6 of 20 (51.8)
+     - 20 of 20, -5.74 to 4.60 mV
+     - 0.320 mV at 3.08 mV/us
+   * - 10
+     - 43.4, 1 of 20 (58.1)
+     - 16 of 20, -5.98 to 2.77 mV
+     - 0.313 mV at 3.02 mV/us
+
+The locked rows that attempt 9 can move were run at the three corners on the core as drawn (loop, sweep, func and pileup with ``--samples 0``, power at tt, the mc bench at ss_cold with 40 samples, model_noise).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt, landed and attempt 9
+     - ss_cold, landed and attempt 9
+     - ff_hot, landed and attempt 9
+   * - function
+     - -2.14, -2.30 mV
+     - -5.26, -5.42 mV
+     - -2.04, -2.18 mV
+   * - pedestal
+     - -2.28, -2.43 mV
+     - -5.27, -5.43 mV
+     - -2.01, -2.15 mV
+   * - inl
+     - -1.51, -1.43 mV
+     - 3.00, 3.09 mV
+     - 0.29, 0.45 mV
+   * - pileup
+     - 0, 0 mV
+     - 0, 0 mV
+     - 0, 0 mV
+   * - loop_stability
+     - 50.8, 57.0 deg
+     - 52.7, 59.3 deg
+     - 55.0, 57.3 deg
+   * - loop_stability_cold (at -40 C)
+     - 
+     - 
+     - 44.3, 51.8 deg
+   * - arm and stop slope
+     - 3.57 and 0.80, 3.08 and 1.89 mV/us
+     - 2.42 and 0.71, 1.94 and 1.63 mV/us
+     - 4.71 and 0.87, 4.21 and 2.16 mV/us
+   * - false hold, largest shaper rms
+     - 0.386, 0.320 mV
+     - 0.276, 0.206 mV
+     - 0.511, 0.433 mV
+
+Power at tt is 117.0 uW with attempt 9 on the core as drawn, and 40 of 40 samples of the 300 mV pulse at ss_cold hold within 15 mV (-12.55 to 7.76 mV). The landed design's false-hold figure at ss_cold is already under 0.3 mV, and attempt 9 lowers it further because its arm slope is lower at every corner. The keep-alive current of attempt 9 lets the hold node fall at Ik/Ch of 2.6 mV/us at ff_hot, against 1.3 mV/us landed and 1 mV/us in the loop design (block runs of model_noise on the core as drawn), and that shows in the pedestal above.
+
+A shorter persistence was not run as an attempt. At the landed arm slope the false-hold estimate at tt stays at 0.3 mV or more down to about 350 ns (Rice's formula on the landed schematic's .noise at tt), while the comparator's rise stage asserted for 264 to 352 ns in the failing samples of attempts 4, 5 and 7 and not at all in the landed design's one (risenow saved in copies of those samples' decks). A shorter persistence therefore saves few of them.
+
+The small pulse row can be met without redrawing the core. Most of the arm slope's spread comes from the rise stage's input pair, and a larger pair with the rise reference moved toward rest (attempt 6, or attempt 9) holds every sample on the core as drawn. The false-hold estimate at tt sets how far the reference can move, and a larger pair costs about 2 degrees of loop margin for each quadrupling of its area, through its gate on x.
+
+The loop row is out of reach with these changes on the core as drawn. Attempt 8 meets it on the schematic core at 45.0 degrees with no margin, and attempt 9, the same circuit with one device moved to the bias, misses it there by 1.1 degrees in one sample. On the core as drawn the best worst sample is 39.0 degrees (attempt 9) or 43.4 degrees (attempt 10), and attempt 10 loses four small pulses, because the larger Ik widens the arm slope's spread. A larger M2 cuts the spread of k only at the cost of x's load or, in a series stack, of phase (attempts 1 and 2). A larger k from more M1 units was not run. It would cost the 700 mV pedestal and INL at ss_cold through the loop's time constant k Ch/Gm, and the INL there is already 3.00 mV of 3.5 mV on the core as drawn.
