@@ -6,7 +6,7 @@ BUILD    := build
 
 SEQ_SOURCES := rtl/medhold_seq_cosim.sv rtl/medhold_seq.sv
 
-.PHONY: all seq seq-bench layout layout-picture setup test run signoff noise flow model-params model-runs droop-map plots-runs plots clean
+.PHONY: all seq seq-bench layout layout-picture setup test run signoff noise flow model-params model-runs droop-map convergence mc-cold plots-runs plots clean
 
 all: seq layout $(BUILD)/noise/noise.pwl
 
@@ -64,6 +64,7 @@ flow:
 
 # records too long for CI, at each corner; their results are recorded in doc/datasheet.rst
 CORNERS := tt ss_cold ff_hot
+CORNERS_LIST := tt,ss_cold,ff_hot
 CORNER_SUPPLIES := tt:1.8 ss_cold:1.62 ff_hot:1.98
 JOBS ?= 2
 
@@ -85,8 +86,26 @@ droop-map: setup seq layout
 	for pair in $(CORNER_SUPPLIES); do \
 		corner=$${pair%%:*}; \
 		$(SIGNOFF) sim signoff/medhold.toml droop --corner $$corner --at vdd=$${pair##*:} \
-			--at level=0.01,0.1,0.3,0.7 --at temp=-40,27,85 -j $(JOBS) --out $(BUILD)/droop_map/$$corner || exit 1; \
+			--at level=0.01,0.1,0.3,0.7 --at temp=-40,27,85 --at window=100u -j $(JOBS) --out $(BUILD)/droop_map/$$corner || exit 1; \
 	done
+
+# the benches whose latch decides a hold, at their own transient settings and at a tenth of reltol
+# with 0.4 of the largest step; doc/convergence.rst compares the two
+convergence: setup seq layout $(BUILD)/noise/noise.pwl
+	for run in own:1:1 tight:0.1:0.4; do \
+		name=$${run%%:*}; scales=$${run#*:}; out=$(BUILD)/convergence/$$name; \
+		at="--at relscale=$${scales%%:*} --at stepscale=$${scales##*:}"; \
+		$(SIGNOFF) sim signoff/medhold.toml func sweep pileup armstop model --corner $(CORNERS_LIST) --samples 0 $$at -j $(JOBS) --out $$out/channel || exit 1; \
+		$(SIGNOFF) sim signoff/medhold.toml power --corner tt $$at --out $$out/power || exit 1; \
+		$(SIGNOFF) sim signoff/medhold.toml droop --corner $(CORNERS_LIST) --at temp=85 --at vdd=1.62,1.98 $$at -j $(JOBS) --out $$out/droop || exit 1; \
+		$(SIGNOFF) sim signoff/medhold.toml mc --corner ss_cold --samples 8 $$at -j $(JOBS) --out $$out/mc || exit 1; \
+		$(SIGNOFF) sim signoff/medhold.toml mc --corner ff_hot --at a1=0.01 --samples 8 $$at -j $(JOBS) --out $$out/mc_small || exit 1; \
+		$(SIGNOFF) sim signoff/medhold.toml noise --corner ff_hot $$at --out $$out/noise || exit 1; \
+	done
+
+# the pedestal under mismatch where the loop's margin is lowest, recorded in doc/corners.rst
+mc-cold: setup seq layout
+	$(SIGNOFF) sim signoff/medhold.toml mc --corner ff_hot --at temp=-40 --at a1=0.01,0.3,0.7 --samples 20 -j $(JOBS) --out $(BUILD)/mc_cold
 
 plots-runs: setup seq layout model-runs droop-map
 	$(SIGNOFF) sim signoff/medhold.toml sweep func --samples 0 --out $(BUILD)/plots

@@ -3,6 +3,12 @@ medhold pedestal of a 300 mV pulse, one mismatch sample
 .include bench/stimulus.inc
 .include cells/medhold.spice
 
+* transient settings, tightened by relscale and stepscale for the convergence check
+* at reltol 1e-3 with 20 ns steps the arm latch once flipped on a stop edge with its set
+* input low, so hold decisions are simulated at 1e-4 and 5 ns (doc/convergence.rst)
+.param relscale=1 stepscale=1
+.csparam reltol={1e-4*relscale} tmax={5n*stepscale}
+
 
 vsup vdd 0 pwl(0 0 2u {vdd})
 vrst rst_n_source 0 pwl(0 0 3u 0 3.005u {vdd})
@@ -23,7 +29,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save vin vout hold
-tran 2n 16u 0 20n
+option reltol=$&reltol
+tran 2n 16u 0 $&tmax
 wrdata mc.dat vin vout hold
 echo pulse $&t1 $&a1 1
 .endc

@@ -26,13 +26,20 @@ xlogic vdd 0 rst_n pk stop gate reset hold medhold_logic
 .csparam half = {vdd/2}
 .csparam noise_nominal = 0.3m
 
+* transient settings, tightened by relscale and stepscale for the convergence check
+* at reltol 1e-3 with 20 ns steps the arm latch once flipped on a stop edge with its set
+* input low, so reltol is 1e-4 here too (doc/convergence.rst)
+.param relscale=1 stepscale=1
+.csparam reltol={1e-4*relscale} tmax={4n*stepscale}
+
 .control
 set num_threads=1
 save v(vsh) v(hold) v(pk) v(reset) v(stop) v(xdut.rise) v(xdut.xlatch.pkset)
 
 * a step longer than the logic's edges once let newton settle the peak latch in its other state
 * with both of its inputs low, so the step is held to a few times the edges' own length
-tran 2n 417u 0 4n
+option reltol=$&reltol
+tran 2n 417u 0 $&tmax
 
 * start of TRACK after the power-up reset
 let t_track = -1

@@ -3,6 +3,12 @@ medhold shift of a held 300 mV when a 700 mV pulse arrives 5 us into the hold
 .include bench/stimulus.inc
 .include cells/medhold.spice
 
+* transient settings, tightened by relscale and stepscale for the convergence check
+* at reltol 1e-3 with 20 ns steps the arm latch once flipped on a stop edge with its set
+* input low, so hold decisions are simulated at 1e-4 and 5 ns (doc/convergence.rst)
+.param relscale=1 stepscale=1
+.csparam reltol={1e-4*relscale} tmax={5n*stepscale}
+
 vsup vdd 0 pwl(0 0 2u {vdd})
 vrst rst_n_source 0 pwl(0 0 3u 0 3.005u {vdd})
 rrst rst_n_source rst_n 1k
@@ -28,7 +34,8 @@ xstop_ref_load stop_ref 0 0 vdd vdd stop_ref_buffered sky130_fd_sc_hd__buf_1
 .control
 set num_threads=1
 save vout vout_ref hold
-tran 2n 22u 0 20n
+option reltol=$&reltol
+tran 2n 22u 0 $&tmax
 meas tran hold_rise when v(hold)=0.8 rise=1
 meas tran hold_late find v(hold) at=21.8u
 meas tran held find v(vout) at=21.8u

@@ -1,9 +1,10 @@
-"""Held values, pedestals and linearity from a channel transient.
+"""Held values, pedestals and linearity from a channel transient, and the latch's decisions.
 
 A deck writes its waveforms with wrdata (wr_singlescale, wr_vecnames) to
 BENCH.dat in its run folder and echoes one line 'pulse START AMPLITUDE HELD'
 for each shaper pulse, HELD being 1 where the sequencer must hold that pulse
-and 0 where it must not. This script reads both and prints figures.
+and 0 where it must not. The arm-stop deck echoes 'wander START END' instead,
+and its edges are counted over that span. This script reads both and prints figures.
 """
 
 import os
@@ -22,6 +23,7 @@ MC_LIMIT_MV = 15.0
 # half of the lowest supply: a fixed level, so that a glitch during the supply ramp is not
 # taken for a hold in a run that holds nothing
 HOLD_LEVEL = 0.81
+ARMSTOP_EDGES = 20
 
 
 class MeasureError(Exception):
@@ -196,7 +198,56 @@ def report_mc(table, pulses):
     print(f"ped_ok = {int(abs(pedestal) <= MC_LIMIT_MV)}")
 
 
-REPORTS = {"func": report_func, "sweep": report_sweep, "mc": report_mc}
+def read_window(path):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    lines = [line.split() for line in path.read_text().splitlines() if line.startswith("wander")]
+    if len(lines) != 1:
+        raise MeasureError(f"{path}: {len(lines)} wander lines, not one")
+    try:
+        start, end = float(lines[0][1]), float(lines[0][2])
+    except (IndexError, ValueError):
+        raise MeasureError(f"{path}: unreadable wander line '{' '.join(lines[0])}'") from None
+    if len(lines[0]) != 3 or not 0 < start < end:
+        raise MeasureError(f"{path}: unreadable wander line '{' '.join(lines[0])}'")
+    return start, end
+
+
+def rising_edges(table, name, start, end):
+    edges = crossings(table["time"], table[name], HOLD_LEVEL, True)
+    return int(np.count_nonzero((edges > start) & (edges < end)))
+
+
+def report_armstop(table, span):
+    start, end = span
+    if not table["time"][0] <= start < end <= table["time"][-1]:
+        raise MeasureError(f"wander {start:.4g} to {end:.4g} s lies outside the run")
+    counts = {name: rising_edges(table, column, start, end) for name, column in
+              (("stop_edges", "stop"), ("rise_edges", "xdut.rise"), ("arm_sets", "xdut.xlatch.arm"),
+               ("pk_sets", "pk"), ("holds", "hold"), ("resets", "reset"))}
+    # the wander must give the edges that it is there for, and nothing else may act
+    if counts["stop_edges"] < ARMSTOP_EDGES:
+        raise MeasureError(f"the wander raised stop {counts['stop_edges']} times, fewer than {ARMSTOP_EDGES}")
+    if counts["rise_edges"]:
+        raise MeasureError(f"the wander raised rise {counts['rise_edges']} times, so stop is not alone")
+    if counts["resets"]:
+        raise MeasureError("the sequencer left TRACK during the wander")
+    for name, count in counts.items():
+        print(f"{name} = {count}")
+    print(f"false_sets = {counts['arm_sets'] + counts['holds']}")
+    # how near the arm latch came to flipping, for the convergence check
+    print(f"arm_peak_mv = {window_max(table['time'], table['xdut.xlatch.arm'], start, end) * 1e3:.4f}")
+
+
+# each bench's columns, what its log must give and its report
+CHANNEL = ("vin", "vout", "hold")
+REPORTS = {
+    "func": (CHANNEL, read_pulses, report_func),
+    "sweep": (CHANNEL, read_pulses, report_sweep),
+    "mc": (CHANNEL, read_pulses, report_mc),
+    "armstop": (("stop", "xdut.rise", "xdut.xlatch.arm", "pk", "hold", "reset"), read_window, report_armstop),
+}
 
 
 def main(argv):
@@ -206,11 +257,12 @@ def main(argv):
     bench = argv[1]
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
+        columns, read_log, report = REPORTS[bench]
         table = read_table(folder / f"{bench}.dat")
-        for name in ("vin", "vout", "hold"):
+        for name in columns:
             if name not in table:
                 raise MeasureError(f"{bench}.dat has no column {name}")
-        REPORTS[bench](table, read_pulses(folder / "run.log"))
+        report(table, read_log(folder / "run.log"))
     except HoldMismatch as error:
         # no figure at all, so the row fails
         print(f"{bench}: {error}")

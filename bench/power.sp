@@ -3,6 +3,12 @@ medhold supply power while tracking and while holding
 .include bench/stimulus.inc
 .include cells/medhold.spice
 
+* transient settings, tightened by relscale and stepscale for the convergence check
+* at reltol 1e-3 with 20 ns steps the arm latch once flipped on a stop edge with its set
+* input low, so hold decisions are simulated at 1e-4 and 5 ns (doc/convergence.rst)
+.param relscale=1 stepscale=1
+.csparam reltol={1e-4*relscale} tmax={5n*stepscale}
+
 vsup vdd 0 pwl(0 0 2u {vdd})
 vrst rst_n_source 0 pwl(0 0 3u 0 3.005u {vdd})
 rrst rst_n_source rst_n 1k
@@ -23,7 +29,8 @@ xlogic vdd 0 rst_n pk stop gate reset hold medhold_logic
 .control
 set num_threads=1
 save vdd i(vmeter) hold
-tran 2n 52u 0 20n
+option reltol=$&reltol
+tran 2n 52u 0 $&tmax
 let supply = v(vdd)*i(vmeter)
 meas tran power_track avg supply from=9u to=14.5u
 meas tran power_hold avg supply from=18.5u to=27u

@@ -134,3 +134,77 @@ def test_command_line(tmp_path, monkeypatch, capsys):
     assert "held_err_mv = 2.0" in capsys.readouterr().out
     (tmp_path / "func.dat").write_text(" time v(vin) v(vout)\n 0 0.5 0.5\n 1e-9 0.5 0.5\n")
     assert post.main(["post.py", "func"]) == 1
+
+
+def latch_run(arm_pulses=(), hold_pulses=(), stops=25, rises=(), end=60e-6):
+    """Logic levels of an arm-stop run: stop high for 1 us of every 1.75 us from 10 us, and the given pulses."""
+    time = np.arange(0, end, STEP)
+    table = {"time": time}
+    phase = (time - 10e-6) % 1.75e-6
+    table["stop"] = np.where((time > 10e-6) & (time < 10e-6 + stops * 1.75e-6) & (phase < 1e-6), 1.8, 0.0)
+    for name, pulses in (("xdut.rise", rises), ("xdut.xlatch.arm", arm_pulses), ("pk", ()),
+                         ("hold", hold_pulses), ("reset", ())):
+        table[name] = np.zeros_like(time)
+        for start, stop in pulses:
+            table[name][(time >= start) & (time < stop)] = 1.8
+    return table
+
+
+def figures_of(text):
+    return {name: float(value) for name, value in (line.split(" = ") for line in text.splitlines())}
+
+
+def test_armstop_counts_rising_edges_inside_the_wander(capsys):
+    # the first arm pulse starts before the wander, so only its falling edge lies inside
+    table = latch_run(arm_pulses=[(8e-6, 12e-6), (20e-6, 20.5e-6), (30e-6, 31e-6)], hold_pulses=[(40e-6, 50e-6)])
+    post.report_armstop(table, (10e-6, 55e-6))
+    figures = figures_of(capsys.readouterr().out)
+    assert figures["stop_edges"] == 25
+    assert figures["arm_sets"] == 2
+    assert figures["holds"] == 1
+    assert figures["false_sets"] == 3
+    assert figures["arm_peak_mv"] == pytest.approx(1800.0)
+    quiet = latch_run()
+    quiet["xdut.xlatch.arm"] += np.where(quiet["time"] > 30e-6, 0.002, 0.3)
+    post.report_armstop(quiet, (10e-6, 55e-6))
+    figures = figures_of(capsys.readouterr().out)
+    assert figures["false_sets"] == 0
+    assert figures["arm_peak_mv"] == pytest.approx(300.0, rel=1e-3)
+
+
+def test_armstop_glitch_above_half_supply_counts():
+    table = latch_run()
+    table["xdut.xlatch.arm"][(table["time"] > 20e-6) & (table["time"] < 20.05e-6)] = 1.17
+    table["xdut.xlatch.arm"][(table["time"] > 30e-6) & (table["time"] < 30.05e-6)] = 0.5
+    assert post.rising_edges(table, "xdut.xlatch.arm", 10e-6, 55e-6) == 1
+
+
+def test_armstop_refuses_a_wander_that_does_not_test_stop_alone():
+    with pytest.raises(post.MeasureError, match="fewer than"):
+        post.report_armstop(latch_run(stops=5), (10e-6, 55e-6))
+    with pytest.raises(post.MeasureError, match="rise"):
+        post.report_armstop(latch_run(rises=[(20e-6, 21e-6)]), (10e-6, 55e-6))
+    table = latch_run()
+    table["reset"][table["time"] > 40e-6] = 1.8
+    with pytest.raises(post.MeasureError, match="TRACK"):
+        post.report_armstop(table, (10e-6, 55e-6))
+    with pytest.raises(post.MeasureError, match="outside"):
+        post.report_armstop(latch_run(), (10e-6, 70e-6))
+
+
+def test_armstop_log_and_columns(tmp_path, monkeypatch, capsys):
+    table = latch_run(arm_pulses=[(20e-6, 21e-6)])
+    names = ("time", "stop", "xdut.rise", "xdut.xlatch.arm", "pk", "hold", "reset")
+    rows = np.column_stack([table[name] for name in names])
+    header = " time" + "".join(f" v({name})" for name in names[1:])
+    (tmp_path / "armstop.dat").write_text(header + "\n" + "\n".join(" ".join(f"{v:.9e}" for v in row) for row in rows) + "\n")
+    (tmp_path / "run.log").write_text("wander 10e-6 55e-6\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["post.py", "armstop"]) == 0
+    assert "false_sets = 1" in capsys.readouterr().out
+    for log in ("", "wander 10e-6\n", "wander 10e-6 55e-6\nwander 10e-6 55e-6\n", "wander 55e-6 10e-6\n", "wander a b\n"):
+        (tmp_path / "run.log").write_text(log)
+        assert post.main(["post.py", "armstop"]) == 1
+    (tmp_path / "run.log").write_text("wander 10e-6 55e-6\n")
+    (tmp_path / "armstop.dat").write_text(" time v(stop)\n 0 0\n 1e-9 0\n 2e-9 0\n")
+    assert post.main(["post.py", "armstop"]) == 1

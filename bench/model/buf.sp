@@ -1,5 +1,9 @@
 medhold_buf offset and small-step time constant with the ADC load
 
+* transient settings, tightened through the header for the convergence check
+.param relscale=1 stepscale=1
+.csparam reltol={1e-3*relscale} tmax={0.2n*stepscale}
+
 .include SIGNOFF_HEADER
 .include SIGNOFF_NETLIST
 
@@ -32,7 +36,8 @@ end
 
 foreach level 0.5 0.85 1.2
   alter vlevel dc = $level
-  tran 0.2n 1u
+  option reltol=$&reltol
+  tran 0.2n 1u 0 $&tmax
   wrdata buf_step_$level v(in) v(out)
   echo "result step = $level"
 end

@@ -1,5 +1,11 @@
 medhold channel and sequencer on the model bench's pulses
 
+* transient settings, tightened through the header for the convergence check
+* at reltol 1e-3 with 20 ns steps the arm latch once flipped on a stop edge with its set
+* input low, so hold decisions are simulated at 1e-4 and 5 ns (doc/convergence.rst)
+.param relscale=1 stepscale=1
+.csparam reltol={1e-4*relscale} tmax={5n*stepscale}
+
 .include @header@
 .include @netlist@
 .include @stdcells@
@@ -24,7 +30,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save vin vout hold
-tran 2n @end@ 0 20n
+option reltol=$&reltol
+tran 2n @end@ 0 $&tmax
 wrdata channel.dat vin vout hold
 .endc
 .end

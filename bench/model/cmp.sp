@@ -1,5 +1,9 @@
 medhold_cmp thresholds and delays on the core's mirror
 
+* transient settings, tightened through the header for the convergence check
+.param relscale=1 stepscale=1
+.csparam reltol={1e-3*relscale} tmax={2n*stepscale}
+
 .include SIGNOFF_HEADER
 .include SIGNOFF_NETLIST
 
@@ -115,7 +119,8 @@ alter vlog dc = -50
 alter vfrom dc = $&rest
 let target = 3*rise_a
 alter vto dc = $&target
-tran 1n 1.5u 0 2n
+option reltol=$&reltol
+tran 1n 1.5u 0 $&tmax
 wrdata cmp_rise v(wave) v(rise)
 
 * stop: from rest, or from three times the threshold where that lies higher, to no current
@@ -125,7 +130,7 @@ if 3*stop_a > rest
 end
 alter vfrom dc = $&start
 alter vto dc = 0
-tran 1n 1.5u 0 2n
+tran 1n 1.5u 0 $&tmax
 wrdata cmp_stop v(wave) v(stop)
 .endc
 .end

@@ -1,10 +1,14 @@
 medhold_core hold step as ka falls at the end of tracking, ka driven by the latch
 
+* transient settings, tightened through the header for the convergence check
+.param relscale=1 stepscale=1
+.csparam reltol={1e-5*relscale} tmax={2n*stepscale}
+
 .include SIGNOFF_HEADER
 .include SIGNOFF_NETLIST
 
 * the step is a fraction of a millivolt on the hold node
-.options reltol=1e-5 vntol=1e-8 abstol=1e-14
+.options vntol=1e-8 abstol=1e-14
 
 vdd vdd 0 {vdd}
 iib vdd ibias 2u
@@ -37,7 +41,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(hold) v(ka)
-tran 1n 2u 0 2n
+option reltol=$&reltol
+tran 1n 2u 0 $&tmax
 wrdata ka_step v(hold) v(ka)
 .endc
 .end

@@ -1,5 +1,9 @@
 medhold_latch delay from stop to ka with the core's inputs on ka and rsth
 
+* transient settings, tightened through the header for the convergence check
+.param relscale=1 stepscale=1
+.csparam reltol={1e-3*relscale} tmax={0.2n*stepscale}
+
 .include SIGNOFF_HEADER
 .include SIGNOFF_NETLIST
 
@@ -30,7 +34,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(stop) v(ka) v(pk)
-tran 0.1n 250n 0 0.2n
+option reltol=$&reltol
+tran 0.1n 250n 0 $&tmax
 wrdata latch_set v(stop) v(ka) v(pk)
 .endc
 .end
