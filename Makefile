@@ -90,9 +90,9 @@ droop-map: setup seq layout
 	done
 
 # the benches whose latch decides a hold, at their own transient settings and at a tenth of reltol
-# with 0.4 of the largest step; doc/convergence.rst compares the two
+# with half the largest step; doc/convergence.rst compares the two
 convergence: setup seq layout $(BUILD)/noise/noise.pwl
-	for run in own:1:1 tight:0.1:0.4; do \
+	for run in own:1:1 tight:0.1:0.5; do \
 		name=$${run%%:*}; scales=$${run#*:}; out=$(BUILD)/convergence/$$name; \
 		at="--at relscale=$${scales%%:*} --at stepscale=$${scales##*:}"; \
 		$(SIGNOFF) sim signoff/medhold.toml func sweep pileup armstop model --corner $(CORNERS_LIST) --samples 0 $$at -j $(JOBS) --out $$out/channel || exit 1; \

@@ -364,6 +364,40 @@ Every sample's figure is in build/signoff/medhold/spec/values.csv after a signof
 
 The spread of the loop's margin comes from the mirror ratio at rest. M2 is one 1.12/0.35 um unit in weak inversion, so its threshold mismatch moves ln k by about 0.3 when cold, and the ratio of the mirror pole to the loop's unity gain goes as k squared. The same unit sets the current that reaches hold against the rise reference, which is why three samples never arm on the smallest pulse (failure note cmp_small_pulse_mismatch). The attempts below show that the rise stage's input pair weighs more than M2 in that row.
 
+Held value where the loop's margin is lowest
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The mc bench ran 20 mismatch samples at ff, -40 C and 1.98 V, the crossing of loop_stability_mismatch, with pulses of 10, 300 and 700 mV (``make mc-cold``, extracted core, reltol 1e-4 and 5 ns steps). Pedestals are in mV. The margins are the worst over the input range of the same sample numbers in the loop bench (``signoff run signoff/medhold.toml --only spec`` before the change of transient settings, which the loop's AC analysis does not use).
+
+   ======  ===========  ==========  ==========  ==========
+   Sample  Margin, deg  10 mV       300 mV      700 mV
+   ======  ===========  ==========  ==========  ==========
+   1       35.8         -1.26       -1.05       5.14
+   2       57.6         -2.56       -3.94       -4.12
+   3       36.1         none held   -0.40       2.13
+   4       39.4         -2.18       -2.30       2.11
+   5       32.4         -3.17       -2.86       3.67
+   6       39.4         -1.74       -2.11       -3.96
+   7       43.1         none held   2.00        5.43
+   8       39.1         -0.69       -0.80       1.40
+   9       31.9         4.45        4.62        7.92
+   10      64.9         -4.05       -6.48       -10.08
+   11      54.4         -0.11       -0.93       0.94
+   12      41.3         -6.20       -6.42       -5.29
+   13      59.5         -6.64       -7.91       -2.24
+   14      40.5         none held   -5.09       -1.65
+   15      49.9         0.59        0.17        4.04
+   16      42.7         0.47        0.32        2.69
+   17      35.8         -0.01       0.10        4.80
+   18      46.9         1.50        0.97        0.44
+   19      32.8         -0.81       -0.87       4.58
+   20      59.1         1.43        -0.85       -6.21
+   ======  ===========  ==========  ==========  ==========
+
+At 300 mV every sample holds within -7.91 to +4.62 mV, and at 700 mV within -10.08 to +7.92 mV, so every sample that holds is inside the 15 mV of the specification's mismatch run, and all but sample 10 at 700 mV inside 8 mV. The 10 mV pulse is lost in samples 3, 7 and 14, as at 85 C (small_pulse_mismatch). ``make mc-cold`` therefore exits with an error on those three samples.
+
+The held value follows the margin. At 700 mV the three samples under 33 deg hold +3.7 to +7.9 mV and the four above 57 deg hold -10.1 to -2.2 mV, as a loop that overshoots the top more as its margin falls would do (the waveforms were not read). No sample of low margin holds a wrong value at 300 or 700 mV, and the lowest margin (31.9 deg, sample 9) gives the largest positive pedestal, +7.9 mV at 700 mV. The mc and loop decks instantiate the channel's blocks in the same order, and that correlation suggests that a sample number draws the same devices in both, but this was not checked device by device.
+
 Attempts at the mismatch rows
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -525,8 +559,8 @@ The locked rows that attempt 9 can move were run at the three corners on the cor
      - 52.7, 59.3 deg
      - 55.0, 57.3 deg
    * - loop_stability_cold (at -40 C)
-     - 
-     - 
+     -
+     -
      - 44.3, 51.8 deg
    * - arm and stop slope
      - 3.57 and 0.80, 3.08 and 1.89 mV/us

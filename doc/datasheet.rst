@@ -368,6 +368,8 @@ The comparator watches x, whose voltage gives the current that the gate draws fr
 
 The largest shaper noise on the baseline for fewer than one false hold a second is therefore 0.26 mV rms, set by ss_cold, where the rise threshold lies closest to rest. It is an estimate from .noise: ngspice's devices are silent in transient, and the noise at x, 40 to 46 mV rms from 1 kHz to 100 MHz, is not small against the diode's slope, so the linear step from x to current is rough. The same bench gives a stop rate of 3.5 to 4.1 million a second, while the transient bench counts 0.5 million a second with the channel's own noise (noise.rst), so the estimate leans high.
 
+The estimate covers one path to a false hold, the one in which noise holds the mirror current above the rise threshold for the persistence and so arms the latch. It takes for granted that stop alone never arms it, although stop rises about half a million times a second in the transient noise bench with the channel's own noise. The armstop bench checks that part: a wander of the baseline raises stop 25 times with rise low, through sharp drops and through slow falls that leave x near the stop threshold, and it counts every arm set and hold (row stop_arming). It found none at tt, ss_cold and ff_hot, and the arm latch's output stayed below 0.2 mV (signoff run, extracted core). A hold that the simulator makes and the circuit does not is kept out of the benches by their transient settings (convergence.rst).
+
 Droop
 -----
 

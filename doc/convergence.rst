@@ -1,0 +1,114 @@
+Transient settings
+==================
+
+Every bench whose latch decides a hold runs its transient at the settings below. The review of the drawn core found the arm latch set by a stop edge at reltol 1e-3 with steps of up to 20 ns, with its set input at 0 V (failure note bench_arm_latch_step), so these benches were moved to reltol 1e-4 and steps of at most 5 ns. Each deck takes relscale and stepscale, which multiply its reltol and its largest step, and ``make convergence`` runs every such bench at its own settings (build/convergence/own) and at a tenth of reltol with half the step (build/convergence/tight). The model bench passes the two scales to its block decks through the header.
+
+.. list-table:: Settings
+   :header-rows: 1
+
+   * - Bench
+     - reltol
+     - Largest step
+     - Other options
+   * - func, sweep, mc, pileup, power, armstop
+     - 1e-4
+     - 5 ns
+     -
+   * - noise
+     - 1e-4
+     - 4 ns
+     -
+   * - droop
+     - 1e-5
+     - 5 ns
+     - vntol 1e-8, abstol 1e-14, gmin 1e-18
+   * - model: channel deck
+     - 1e-4
+     - 5 ns
+     -
+   * - model: latch, comparator, buffer decks
+     - 1e-3
+     - 0.2, 2 and 0.2 ns
+     -
+   * - model: ka deck
+     - 1e-5
+     - 2 ns
+     - vntol 1e-8, abstol 1e-14
+
+Results
+-------
+
+A figure is settled when the run at tighter settings moves it by less than 1% of its row's limit and every hold, pk and arm decision is the same. All runs are on the extracted core with the other blocks from their schematics. The table gives each row's worst figure over the corners named, the largest change between the own and the tight run over those corners, and that change as a share of the limit.
+
+.. list-table:: Own settings against tighter ones (make convergence)
+   :header-rows: 1
+
+   * - Row (bench)
+     - Corners
+     - Own settings
+     - Largest change
+     - Share of the limit
+   * - function (func)
+     - tt, ss_cold, ff_hot
+     - -2.147, -5.271, -2.046 mV
+     - 0.0007 mV
+     - 0.01%
+   * - pedestal (sweep)
+     - tt, ss_cold, ff_hot
+     - -2.290, -5.283, -2.014 mV
+     - 0.0005 mV
+     - 0.01%
+   * - inl (sweep)
+     - tt, ss_cold, ff_hot
+     - -1.481, 3.010, 0.349 mV
+     - 0.0009 mV
+     - 0.03%
+   * - pileup (pileup)
+     - tt, ss_cold, ff_hot
+     - 0, 0, 0 mV
+     - 0
+     - 0
+   * - power (power)
+     - tt
+     - 116.757 uW
+     - 0.002 uW
+     - 0.001%
+   * - droop, 85 C, 1.62 and 1.98 V (droop)
+     - tt, ss_cold, ff_hot
+     - 0.1 uV/us in all six
+     - 0.1 uV/us at ff_hot, 1.98 V
+     - 0.2% (1% of the stretch row)
+   * - pedestal_mismatch (mc, 300 mV, samples 1 to 8)
+     - ss_cold
+     - -6.470 to 3.686 mV
+     - 0.0003 mV
+     - 0.002%
+   * - small_pulse_mismatch (mc, 10 mV, samples 1 to 8)
+     - ff_hot
+     - -1.928 to 0.323 mV, samples 3 and 7 hold nothing
+     - 0.0003 mV, the same two hold nothing
+     - 0.002%
+   * - stop_arming (armstop)
+     - tt, ss_cold, ff_hot
+     - 0 of 25 stop edges, arm at most 0.197 mV
+     - 0, arm within 0.0006 mV
+     - 0
+   * - model_agreement (model)
+     - tt, ss_cold, ff_hot
+     - -0.733, -0.739, -0.642 mV
+     - 0.0011 mV
+     - 0.06%
+   * - arm_slope, stop_slope (model)
+     - tt, ss_cold, ff_hot
+     - 3.571, 2.423, 4.711 and 0.798, 0.707, 0.872 mV/us
+     - 0
+     - 0
+
+The noise bench at ff_hot counted 19 stop edges in its 200 us of shaper noise and 103 with the channel's own noise added at its own settings, 19 and 102 at the tight ones, and no rise, pk or hold in either.
+
+A first tight run at 0.4 of the step failed twice in the simulator, which is why the check uses half the step. The function bench at ff_hot stopped with "time reversal in Icarus Shim VPI", which d_cosim reports when ngspice rejects a step that the cosimulated sequencer has already taken, and the model bench's buffer deck stopped with "timestep too small" at the last point of its 1 us run at all three corners. Every other figure of that run lies within 0.0002 mV of the half-step run.
+
+Against the old settings
+------------------------
+
+The same benches at reltol 1e-3 and 20 ns steps (``signoff run signoff/medhold.toml --only spec`` on the tree before the change) differ from the new settings by at most 0.17 mV in a single held value (func, ff_hot, the 30 mV pulse) and by at most 0.059 mV in a row's worst figure (inl at ff_hot, 0.291 mV against 0.349 mV, 1.7% of its limit). The hold decisions were the same. The latch's flip is rare at the old settings, so agreement on these runs does not make them safe, and the tighter settings stay. They cost about twice the CPU time of the old ones (section Results of the README gives each bench's minutes).

@@ -105,6 +105,8 @@ Run the tests (measurement scripts, noise generator, the sequencer's testbench a
 
 The real-number model (model/medhold_model.sv) takes its parameters from block runs at the corner (bench/model_params.py and the decks in bench/model/), and the model bench compares it with the transistors on a 300 mV pulse (`signoff sim signoff/medhold.toml model --corner tt`). `make model-runs` runs the model's 70-amplitude linearity, a 4 ms spectrum and the false-hold estimate from .noise at the three corners, `make droop-map` runs droop against the held level and temperature, and `make plots` remakes the datasheet's plots from those runs and `make plots-runs`. `make model-params` rewrites the sequencer bench's parameter file from the block runs at tt. `make flow` takes the sequencer through the stock OpenROAD flow (flow/run.sh).
 
+`make convergence` runs every bench whose latch decides a hold at its own transient settings and at a tenth of reltol with half the step, for doc/convergence.rst, and `make mc-cold` runs the mc bench under mismatch at ff, -40 C and 1.98 V at 10, 300 and 700 mV, for doc/corners.rst.
+
 `make signoff` runs every check at every corner on both configurations (signoff/medhold.toml and signoff/core.toml), as CI does (.ci/run), and `make noise` runs the two noise benches. bench/crossings.toml adds the crossings of the specification's ranges as corners for single runs outside CI (`signoff sim bench/crossings.toml BENCH --corner NAME --samples 0`). Decks are in bench/, and `signoff sim signoff/medhold.toml BENCH --corner tt` runs one of them.
 
 ## Documents
@@ -113,6 +115,7 @@ The real-number model (model/medhold_model.sv) takes its parameters from block r
 - doc/design_review.rst: the review of the plan (R1 to R12), of the first cut (F1 to F9) and of the changed core (R13 to R17), with the run that covers each finding
 - doc/corners.rst: the crossings of the specification's ranges, the margins against their aims, and the mismatch spreads
 - doc/noise.rst: baseline noise and the channel's own noise
+- doc/convergence.rst: the transient settings of the benches that decide a hold, and their convergence check
 - doc/failures/: one note for each design failure met, with its cause and fix
 - doc/medhold_core_layout.png: the drawn core, made by layout/medhold_core.py
 - doc/plot_*.png: the datasheet's plots, made by doc/plots.py
