@@ -282,12 +282,12 @@ Margins against the aims
      - schematic, buf bench
    * - Pedestal, every corner
      - within ±5 mV
-     - -5.27 mV at ss_cold, missed by 0.27 mV (-3.71 mV on the core's schematic)
-     - extracted core, sweep
+     - -5.28 mV at ss_cold, missed by 0.28 mV (-3.72 mV on the core's schematic)
+     - extracted core, sweep at reltol 1e-4 and 5 ns steps (-5.27 mV and -3.71 mV at the earlier 1e-3 and 20 ns)
    * - INL, every corner
      - within ±2.1 mV
-     - 2.995 mV at ss_cold, missed (2.72 mV on the core's schematic)
-     - extracted core, sweep
+     - 3.01 mV at ss_cold, missed (2.74 mV on the core's schematic)
+     - extracted core, sweep at reltol 1e-4 and 5 ns steps (2.995 mV and 2.72 mV at the earlier 1e-3 and 20 ns)
 
 The loop margin, pedestal and INL aims pull against one another through the gate's tail. The recorded attempts, each on the schematic unless stated, were these (loop margin worst over the corners and crossings, pedestal and INL at ss_cold):
 
@@ -355,7 +355,7 @@ Every sample's figure is in build/signoff/medhold/spec/values.csv after a signof
      - 40 of 40 within 15 mV, met
    * - small_pulse_mismatch, 10 mV at ff_hot
      - 20
-     - -5.31 to 5.34 mV over 17 samples, 3 samples hold nothing
+     - -5.48 to 5.17 mV over 17 samples, samples 3, 7 and 14 hold nothing
      - open
    * - loop_stability_mismatch, ff at -40 C and 1.98 V
      - 20

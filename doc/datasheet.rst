@@ -127,30 +127,30 @@ The rows below are the specification's and the project's own, as signoff/medhold
      - Bench
    * - function_tt, held minus peak, worst
      - ±8 mV
-     - -2.14 mV
+     - -2.15 mV
      - 
      - 
      - extracted core
      - func
    * - function, held minus peak, worst
      - ±8 mV
-     - -2.14 mV
-     - -5.26 mV
-     - -2.04 mV
+     - -2.15 mV
+     - -5.27 mV
+     - -2.05 mV
      - extracted core
      - func
    * - pedestal, 10 to 700 mV, worst
      - ±8 mV
-     - -2.28 mV
-     - -5.27 mV
+     - -2.29 mV
+     - -5.28 mV
      - -2.01 mV
      - extracted core
      - sweep
    * - inl, endpoint fit, worst
      - ±3.5 mV
-     - -1.51 mV
-     - 3.00 mV
-     - 0.29 mV
+     - -1.48 mV
+     - 3.01 mV
+     - 0.35 mV
      - extracted core
      - sweep
    * - pedestal_mismatch, share of 40 samples within 15 mV, 300 mV
@@ -162,9 +162,9 @@ The rows below are the specification's and the project's own, as signoff/medhold
      - mc
    * - droop at 85 C, 1.62 and 1.98 V
      - 50 uV/us
-     - 0.10, 0.10 uV/us
-     - 0.10, 0.10 uV/us
-     - 0.10, 0.10 uV/us
+     - 0.1, 0.1 uV/us
+     - 0.1, 0.1 uV/us
+     - 0.1, 0.1 uV/us
      - extracted core
      - droop
    * - pileup shift
@@ -197,9 +197,9 @@ The rows below are the specification's and the project's own, as signoff/medhold
      - buf
    * - model_agreement, model's held value minus the transistors', 300 mV
      - ±2 mV
+     - -0.73 mV
      - -0.74 mV
-     - -0.74 mV
-     - -0.69 mV
+     - -0.64 mV
      - model and extracted core
      - model
    * - arm_slope, hold node's slope at which rise arms
@@ -237,6 +237,13 @@ The rows below are the specification's and the project's own, as signoff/medhold
      - 
      - routed netlist
      - flow
+   * - stop_arming, arm sets and holds on 25 stop edges with rise low
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted core
+     - armstop
    * - loop_stability_cold (ff, -40 C, 1.98 V)
      - at least 45 deg
      - 
@@ -260,20 +267,20 @@ The rows below are the specification's and the project's own, as signoff/medhold
      - mc
    * - pedestal_typical_stretch
      - ±3 mV
-     - -2.28 mV
+     - -2.29 mV
      - 
      - 
      - extracted core
      - sweep
    * - droop_stretch
      - 10 uV/us
-     - 0.10, 0.10 uV/us
-     - 0.10, 0.10 uV/us
-     - 0.10, 0.10 uV/us
+     - 0.1, 0.1 uV/us
+     - 0.1, 0.1 uV/us
+     - 0.1, 0.1 uV/us
      - extracted core
      - droop
 
-Every row of the specification is met at every corner. The droop figures are at the droop bench's resolution of about 0.1 uV/us (section Droop). Three rows of the project's own stay open, each with its figure in signoff/pending: the loop's margin at its worst crossing, which the drawn core's wiring on x brought below 45 degrees, and the two mismatch rows below.
+Every row of the specification is met at every corner. The droop row's 10 us window resolves about 1 uV/us, so its figures say only that droop lies well below that (section Droop). Every bench whose latch decides a hold runs at reltol 1e-4 with steps of at most 5 ns (convergence.rst). The row stop_arming, of the project's own, is met at every corner. Three rows of the project's own stay open, each with its figure in signoff/pending: the loop's margin at its worst crossing, which the drawn core's wiring on x brought below 45 degrees, and the two mismatch rows below.
 
 The crossings of the specification's ranges (ss at -40 C and 1.98 V, ss at 85 C and 1.62 V, ff at 85 C and 1.62 V, ff at -40 C at both supplies, tt at both temperature ends, passives against transistors) were run once for each block outside CI; corners.rst gives their tables. The only crossing that misses a row is ff at -40 C and 1.98 V, which holds the loop at 44.3 degrees on the extracted core (row loop_stability_cold).
 
@@ -293,7 +300,7 @@ Mismatch
      - 40 of 40 within 15 mV, met
    * - small_pulse_mismatch, 10 mV at ff_hot
      - 20
-     - -5.31 to 5.34 mV over 17 samples, sigma 2.64 mV
+     - -5.48 to 5.17 mV over 17 samples, sigma 2.62 mV
      - 3 samples hold nothing, open
    * - loop_stability_mismatch, ff at -40 C and 1.98 V
      - 20
@@ -373,7 +380,7 @@ The estimate covers one path to a false hold, the one in which noise holds the m
 Droop
 -----
 
-Droop was run in tester mode with a 1500-clock hold, measured on vout over 100 us, from about 8 us into the hold, at each corner's own supply, at four held levels and three temperatures (``make droop-map``, extracted core). The bench sets ngspice's gmin to 1e-18 S, because the default 1e-12 S on the hold node's junctions draws about 1.8 pA and was most of the earlier figure (failure note droop_gmin). Its window resolves about 0.1 uV/us at the row's tolerance, and the figures below are signed (negative is falling).
+Droop was run in tester mode with a 1500-clock hold, measured on vout over 100 us, from about 8 us into the hold, at each corner's own supply, at four held levels and three temperatures (``make droop-map``, extracted core, with the bench at reltol 1e-5 and steps of up to 20 ns before its move to 5 ns). The bench sets ngspice's gmin to 1e-18 S, because the default 1e-12 S on the hold node's junctions draws about 1.8 pA and was most of the earlier figure (failure note droop_gmin). The 100 us window resolves about 0.1 uV/us at the bench's tolerance, and the figures below are signed (negative is falling). The droop row measures over 10 us instead (``window`` of the bench, 10 us unless given), which resolves about 1 uV/us and serves both the 50 uV/us row and the 10 uV/us stretch row at a tenth of the run time.
 
 .. list-table:: Droop in uV/us (droop bench, extracted core)
    :header-rows: 1
@@ -511,15 +518,15 @@ model/medhold_model.sv steps the loop 50 times a clock period, half a step off t
      - 2.42, 0.71 mV/us
      - 4.71, 0.87 mV/us
    * - model's held value, transistors' held value, 300 mV pulse
-     - 797.12, 797.86 mV
-     - 798.53, 799.27 mV
-     - 799.03, 799.72 mV
+     - 797.12, 797.85 mV
+     - 798.53, 799.26 mV
+     - 799.03, 799.68 mV
    * - difference (row model_agreement)
+     - -0.73 mV
      - -0.74 mV
-     - -0.74 mV
-     - -0.69 mV
+     - -0.64 mV
 
-The model's records run on the same block runs at each corner (``make model-runs``). The linearity run holds one pulse every 25 us at 70 amplitudes from 10 to 700 mV. The spectrum run takes 4 ms of pulses arriving at random at 30 kHz (seed 7), half of them a 450 mV line, a fifth a 120 mV line and the rest spread evenly from 20 to 300 mV, on 0.3 mV rms of CR-RC^4 shaper noise, and sorts each hold by the pulses that may own it. A hold shared by two pulses is a pile-up, and the pulses that find the channel busy are lost, so 57 to 58 percent of the pulses give a hold of their own at 30 kHz. Every run completed at every corner. Against the sweep of the transistors (signoff run, extracted core), the model's pedestal lies within 0.9 mV at tt and 0.75 mV at ff_hot over the ten amplitudes of the sweep, and within 2.2 mV at ss_cold, where at 700 mV the transistors hold -5.27 mV and the model -3.11 mV. There the gate runs close to its largest current on the pulse's steepest part, and the model's clipped straight line is kinder than the gate's large-signal curve, which the block runs measure only at rest and at +0.3 V. The model's row is held at 300 mV, where it agrees within 0.75 mV at every corner.
+The model's records run on the same block runs at each corner (``make model-runs``). The linearity run holds one pulse every 25 us at 70 amplitudes from 10 to 700 mV. The spectrum run takes 4 ms of pulses arriving at random at 30 kHz (seed 7), half of them a 450 mV line, a fifth a 120 mV line and the rest spread evenly from 20 to 300 mV, on 0.3 mV rms of CR-RC^4 shaper noise, and sorts each hold by the pulses that may own it. A hold shared by two pulses is a pile-up, and the pulses that find the channel busy are lost, so 57 to 58 percent of the pulses give a hold of their own at 30 kHz. Every run completed at every corner. Against the sweep of the transistors (signoff run at the earlier settings of reltol 1e-3 and 20 ns steps, extracted core), the model's pedestal lies within 0.9 mV at tt and 0.75 mV at ff_hot over the ten amplitudes of the sweep, and within 2.2 mV at ss_cold, where at 700 mV the transistors hold -5.27 mV and the model -3.11 mV. There the gate runs close to its largest current on the pulse's steepest part, and the model's clipped straight line is kinder than the gate's large-signal curve, which the block runs measure only at rest and at +0.3 V. The model's row is held at 300 mV, where it agrees within 0.75 mV at every corner.
 
 .. list-table:: Model records (model_linearity and model_spectrum benches)
    :header-rows: 1
@@ -582,5 +589,7 @@ Verification
      - DRC, LVS and extraction of the drawn core, the row core_gm_ratio, and the layout fault tests/faults/layout_dummy_on_x.patch
    * - make test
      - the measurement scripts' tests, the sequencer's testbench around the model, and Yosys synthesis of the sequencer
-   * - make model-runs, make droop-map, make noise
+   * - make model-runs, make droop-map, make noise, make mc-cold
      - the records above that are too long for CI
+   * - make convergence
+     - every bench that decides a hold at its own transient settings and at a tenth of reltol with half the step (convergence.rst)

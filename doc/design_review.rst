@@ -157,3 +157,33 @@ The first cut met every locked row at tt, ss_cold and ff_hot on the schematic. R
      - channel over its power limit with its logic, if that activity held
      - The flow bench simulates the routed netlist in Icarus over 10 ms of events at 30 kHz and reads its switching into OpenROAD: 28.8 uW at tt and 10 MHz, almost all clock tree and the flip-flops' clock power, so the channel and its sequencer draw 145.6 uW.
      - flow bench (power_uw), power bench (row power), datasheet, Power
+
+Review of the drawn core
+------------------------
+
+A clean clone ran CI green on the tree with its core drawn and extracted. Its waveforms, corners.rst and the datasheet were read, and the review found G1 to G8. G2, G4 and G8 concern the benches and are closed below. G1, G3, G5, G6 and G7 concern the loop's window at the fast cold crossing, the smallest pulse under mismatch and the input selector, and stay with the rows loop_stability_cold, loop_stability_mismatch and small_pulse_mismatch in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G2
+     - Nothing ran the pedestal under mismatch at ff, -40 C and 1.98 V, where the loop's margin falls to 31.9 degrees in one sample, so a sample of low margin could ring at the top and hold a wrong value unseen.
+     - unknown held error in part of production
+     - 20 samples at 10, 300 and 700 mV there, on the extracted core. Every sample that holds lies within -10.1 to +7.9 mV, inside the 15 mV of the mismatch run, and the held value rises as the margin falls (+7.9 mV at 700 mV in the 31.9 degree sample). The 10 mV pulse is lost in 3 of 20 samples, as at 85 C.
+     - make mc-cold, recorded in corners.rst (Held value where the loop's margin is lowest)
+   * - G4
+     - CI took 32 minutes and 208 CPU-minutes on a clean clone, with the sweep at 11 minutes a corner, func at 9 and six droop runs of about 6.5 minutes for a figure at 0.1 uV/us resolution, and more blocks are to be drawn and extracted.
+     - CI over its 30 minutes as the channel is drawn
+     - The droop row measures over 10 us, about 1 uV/us of resolution, which serves the 50 uV/us row and the 10 uV/us stretch row. Both configurations with their faults then ran in 12.0 minutes and 79 CPU-minutes on 8 cores, with the deciding benches at their tighter settings (G8). The README gives each bench's minutes.
+     - make signoff on 8 cores, README (Results)
+   * - G8
+     - At reltol 1e-3 with steps of up to 20 ns, a stop edge set the arm latch while its set input stayed at 0 V, and the channel held a noisy baseline at ff_hot. At reltol 1e-4 with steps of 5 ns or less the same edges left arm below 1 mV.
+     - any transient figure that rests on a latch's decision may be wrong
+     - Every bench that decides a hold runs at reltol 1e-4 (droop 1e-5) with steps of at most 5 ns, and each was run again at a tenth of reltol and half the step: every figure moved by 0.2% of its limit or less and every decision stayed. A new bench raises stop 25 times with rise low at every corner and counts arm sets and holds. Failure note bench_arm_latch_step.
+     - make convergence (convergence.rst), armstop bench (row stop_arming)

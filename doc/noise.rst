@@ -106,7 +106,7 @@ Small-signal testbench
 Results
 -------
 
-The figures are from the settled core, extracted, with the other blocks as schematics. The white part of the noise file is 31 nV/sqrt(Hz), and the step is held to 4 ns. The three corners were run by ``signoff sim signoff/medhold.toml noise --corner tt,ss_cold,ff_hot --samples 0`` and the crossings by ``signoff sim bench/crossings.toml noise --corner tt_cold,ff_cold_hv,tt_hot --samples 0``, each corner as one ngspice run of about 29 minutes with six running at once.
+The figures are from the settled core, extracted, with the other blocks as schematics. The white part of the noise file is 31 nV/sqrt(Hz), and the step is held to 4 ns, at the default reltol of 1e-3. The bench now runs at reltol 1e-4 (convergence.rst), and at ff_hot it then counts the same 19 stop edges in the shaper's noise, 103 against the 102 below with the channel's own noise added, and no rise, pk or hold (make convergence). The three corners were run by ``signoff sim signoff/medhold.toml noise --corner tt,ss_cold,ff_hot --samples 0`` and the crossings by ``signoff sim bench/crossings.toml noise --corner tt_cold,ff_cold_hv,tt_hot --samples 0``, each corner as one ngspice run of about 29 minutes with six running at once.
 
 .. list-table::
    :header-rows: 1

@@ -32,37 +32,55 @@ The hold loop is a rectifying current mirror with a dynamic keep-alive. While th
 
 ## Results
 
-The figures below are from `signoff run signoff/medhold.toml` on the tree that carries this README. medhold_core is simulated from its extracted layout (Magic, capacitance only), and the buffer, comparator, latch and bias from their schematics with junction areas and estimated wire loads. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). Rows marked schematic core repeat a bench on the core's schematic, which carries no wiring since the core is drawn (`signoff sim signoff/medhold.toml BENCH --schematic`).
+The figures below are from `signoff run signoff/medhold.toml` on the tree that carries this README. medhold_core is simulated from its extracted layout (Magic, capacitance only), and the buffer, comparator, latch and bias from their schematics with junction areas and estimated wire loads. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). Rows marked schematic core repeat a bench on the core's schematic, which carries no wiring since the core is drawn (`signoff sim signoff/medhold.toml BENCH --schematic`). Every bench whose latch decides a hold runs at reltol 1e-4 with steps of at most 5 ns, and doc/convergence.rst shows that tighter settings move no figure by more than 0.2% of its limit.
 
 | row | limit | tt | ss_cold | ff_hot | netlist | bench |
 |---|---|---|---|---|---|---|
-| function_tt, held minus peak, worst | ±8 mV | -2.14 mV | | | extracted core | func |
-| function, held minus peak, worst | ±8 mV | -2.14 mV | -5.26 mV | -2.04 mV | extracted core | func |
-| pedestal, 10 to 700 mV, worst | ±8 mV | -2.28 mV | -5.27 mV | -2.01 mV | extracted core | sweep |
-| pedestal, schematic core | ±8 mV | -2.24 mV | -3.71 mV | | schematic | sweep |
-| inl, endpoint fit | ±3.5 mV | -1.51 mV | 2.995 mV | 0.29 mV | extracted core | sweep |
-| inl, schematic core | ±3.5 mV | -1.49 mV | 2.72 mV | | schematic | sweep |
+| function_tt, held minus peak, worst | ±8 mV | -2.15 mV | | | extracted core | func |
+| function, held minus peak, worst | ±8 mV | -2.15 mV | -5.27 mV | -2.05 mV | extracted core | func |
+| pedestal, 10 to 700 mV, worst | ±8 mV | -2.29 mV | -5.28 mV | -2.01 mV | extracted core | sweep |
+| pedestal, schematic core | ±8 mV | -2.25 mV | -3.72 mV | | schematic | sweep |
+| inl, endpoint fit | ±3.5 mV | -1.48 mV | 3.01 mV | 0.35 mV | extracted core | sweep |
+| inl, schematic core | ±3.5 mV | -1.49 mV | 2.74 mV | | schematic | sweep |
 | pedestal_mismatch, share within 15 mV | at least 0.95 | | 1.00 (40 of 40) | | extracted core | mc |
-| droop at 85 C, 1.62 and 1.98 V | 50 uV/us | 0.10, 0.10 uV/us | 0.10, 0.10 uV/us | 0.10, 0.10 uV/us | extracted core | droop |
+| droop at 85 C, 1.62 and 1.98 V | 50 uV/us | 0.1, 0.1 uV/us | 0.1, 0.1 uV/us | 0.1, 0.1 uV/us | extracted core | droop |
 | pileup shift | 1 mV | 0.00 mV | 0.00 mV | 0.00 mV | extracted core | pileup |
 | power, worst of tracking, holding and a 700 mV event | 160 uW | 116.8 uW | | | extracted core | power |
 | loop_stability, phase margin | at least 45 deg | 50.8 deg | 52.7 deg | 55.0 deg | extracted core | loop |
 | loop_stability, schematic core | at least 45 deg | 57.3 deg | 59.3 deg | 61.3 deg | schematic | loop |
 | buffer_stability, phase margin | at least 60 deg | 80.9 deg | 96.9 deg | 69.8 deg | schematic | buf |
-| model_agreement, model's held value minus the transistors', 300 mV | ±2 mV | -0.74 mV | -0.74 mV | -0.69 mV | model and extracted core | model |
+| model_agreement, model's held value minus the transistors', 300 mV | ±2 mV | -0.73 mV | -0.74 mV | -0.64 mV | model and extracted core | model |
 | arm_slope, hold node's slope at which rise arms | 0 to 9.25 mV/us | 3.57 mV/us | 2.42 mV/us | 4.71 mV/us | block runs, extracted core | model |
 | stop_slope, hold node's falling slope at which stop rises | 0 to 4.6 mV/us | 0.80 mV/us | 0.71 mV/us | 0.87 mV/us | block runs, extracted core | model |
 | sequencer_bench, failures | 0 | 0 of 321 checks | | | RTL and model | seq |
 | sequencer_slack, slow and fast corners, 5% derate | at least 0 ns | 0.145 ns | | | routed netlist | flow |
 | sequencer_routing, violations | 0 | 0 | | | routed netlist | flow |
+| stop_arming, arm sets and holds on 25 stop edges with rise low | 0 | 0 | 0 | 0 | extracted core | armstop |
 | loop_stability_cold (ff, -40 C, 1.98 V) | at least 45 deg | | | 44.3 deg, open | extracted core | loop |
 | loop_stability_cold, schematic core | at least 45 deg | | | 51.8 deg | schematic | loop |
 | loop_stability_mismatch (same crossing, 20 samples) | at least 45 deg | | | worst 31.9 deg, 13 below, open | extracted core | loop |
 | small_pulse_mismatch (10 mV, 20 samples) | ±15 mV | | | 3 samples hold nothing, open | extracted core | mc |
-| pedestal_typical_stretch | ±3 mV | -2.28 mV | | | extracted core | sweep |
-| droop_stretch | 10 uV/us | 0.10 uV/us | 0.10 uV/us | 0.10 uV/us | extracted core | droop |
+| pedestal_typical_stretch | ±3 mV | -2.29 mV | | | extracted core | sweep |
+| droop_stretch | 10 uV/us | 0.1 uV/us | 0.1 uV/us | 0.1 uV/us | extracted core | droop |
 
-Every row of the specification is met at every corner, the transistor rows on the extracted core. The droop figures are at the droop bench's resolution of about 0.1 uV/us. The three rows of the project's own at the bottom of the open list are not met, and signoff/pending carries each with its figure: the loop's margin at fast process and -40 C loses about 8 degrees to the drawn core, and the mirror ratio at rest rests on a single M2 unit whose mismatch moves both the loop's margin and the arming of the smallest pulse. With its sequencer (28.8 uW from the flow, at the switching of a gate-level run) the channel draws 145.6 uW at tt. doc/datasheet.rst gives every figure with its run, the model's records, noise, droop against level and temperature, and overload, and doc/corners.rst the crossings of the specification's ranges and the margins against the aims.
+Every row of the specification is met at every corner, the transistor rows on the extracted core. The droop bench's 10 us window resolves about 1 uV/us, so its figures say only that droop is well below that. The droop map's 100 us window gives about -0.1 uV/us at 85 C (doc/datasheet.rst). stop_arming is a row of the project's own, met at every corner. The three rows of the project's own at the bottom of the open list are not met, and signoff/pending carries each with its figure: the loop's margin at fast process and -40 C loses about 8 degrees to the drawn core, and the mirror ratio at rest rests on a single M2 unit whose mismatch moves both the loop's margin and the arming of the smallest pulse. With its sequencer (28.8 uW from the flow, at the switching of a gate-level run) the channel draws 145.6 uW at tt. doc/datasheet.rst gives every figure with its run, the model's records, noise, droop against level and temperature, and overload, and doc/corners.rst the crossings of the specification's ranges and the margins against the aims.
+
+The run took 12.0 minutes on 8 cores and 79 CPU-minutes for both configurations (`make signoff`), of which the table rows took 10.4 minutes and the three faults 1.4 minutes. Each bench's time below is summed over its runs in that signoff run of signoff/medhold.toml. ngspice runs on one thread, so for a deck it is CPU time. The model bench runs two block decks at a time, and the flow runs OpenROAD, so their figures are elapsed time.
+
+| bench | runs | minutes |
+|---|---|---|
+| mc | 60 | 25.6 |
+| sweep | 3 | 13.4 |
+| func | 3 | 11.8 |
+| pileup | 3 | 4.8 |
+| droop | 6 | 4.7 |
+| armstop | 3 | 4.3 |
+| loop | 24 | 4.2 |
+| model | 3 | 3.0 |
+| seq | 1 | 1.7 |
+| flow | 1 | 1.5 |
+| power | 1 | 1.4 |
+| buf | 3 | 0.4 |
 
 ## Layout
 
@@ -112,7 +130,7 @@ The real-number model (model/medhold_model.sv) takes its parameters from block r
 ## Documents
 
 - doc/datasheet.rst: the channel as a reference manual, with every row at every corner and the run that made it
-- doc/design_review.rst: the review of the plan (R1 to R12), of the first cut (F1 to F9) and of the changed core (R13 to R17), with the run that covers each finding
+- doc/design_review.rst: the review of the plan (R1 to R12), of the first cut (F1 to F9), of the changed core (R13 to R17) and of the drawn core (G2, G4, G8), with the run that covers each finding
 - doc/corners.rst: the crossings of the specification's ranges, the margins against their aims, and the mismatch spreads
 - doc/noise.rst: baseline noise and the channel's own noise
 - doc/convergence.rst: the transient settings of the benches that decide a hold, and their convergence check
