@@ -180,8 +180,8 @@ A clean clone ran CI green on the tree with its core drawn and extracted. Its wa
    * - G4
      - CI took 32 minutes and 208 CPU-minutes on a clean clone, with the sweep at 11 minutes a corner, func at 9 and six droop runs of about 6.5 minutes for a figure at 0.1 uV/us resolution, and more blocks are to be drawn and extracted.
      - CI over its 30 minutes as the channel is drawn
-     - The droop row measures over 10 us, about 1 uV/us of resolution, which serves the 50 uV/us row and the 10 uV/us stretch row. Both configurations with their faults then ran in 12.0 minutes and 79 CPU-minutes on 8 cores, with the deciding benches at their tighter settings (G8). The README gives each bench's minutes.
-     - make signoff on 8 cores, README (Results)
+     - The droop row measures over 10 us, about 1 uV/us of resolution, which serves the 50 uV/us row and the 10 uV/us stretch row. Both configurations with their faults then ran in 12.0 minutes and 79 CPU-minutes on 8 cores, and .ci/run on a clean clone in 15.6 minutes and 94 CPU-minutes, with the deciding benches at their tighter settings (G8). The README gives each bench's minutes.
+     - .ci/run on a clean clone, README (Results)
    * - G8
      - At reltol 1e-3 with steps of up to 20 ns, a stop edge set the arm latch while its set input stayed at 0 V, and the channel held a noisy baseline at ff_hot. At reltol 1e-4 with steps of 5 ns or less the same edges left arm below 1 mV.
      - any transient figure that rests on a latch's decision may be wrong

@@ -65,7 +65,7 @@ The figures below are from `signoff run signoff/medhold.toml` on the tree that c
 
 Every row of the specification is met at every corner, the transistor rows on the extracted core. The droop bench's 10 us window resolves about 1 uV/us, so its figures say only that droop is well below that. The droop map's 100 us window gives about -0.1 uV/us at 85 C (doc/datasheet.rst). stop_arming is a row of the project's own, met at every corner. The three rows of the project's own at the bottom of the open list are not met, and signoff/pending carries each with its figure: the loop's margin at fast process and -40 C loses about 8 degrees to the drawn core, and the mirror ratio at rest rests on a single M2 unit whose mismatch moves both the loop's margin and the arming of the smallest pulse. With its sequencer (28.8 uW from the flow, at the switching of a gate-level run) the channel draws 145.6 uW at tt. doc/datasheet.rst gives every figure with its run, the model's records, noise, droop against level and temperature, and overload, and doc/corners.rst the crossings of the specification's ranges and the margins against the aims.
 
-The run took 12.0 minutes on 8 cores and 79 CPU-minutes for both configurations (`make signoff`), of which the table rows took 10.4 minutes and the three faults 1.4 minutes. Each bench's time below is summed over its runs in that signoff run of signoff/medhold.toml. ngspice runs on one thread, so for a deck it is CPU time. The model bench runs two block decks at a time, and the flow runs OpenROAD, so their figures are elapsed time.
+The run took 12.0 minutes on 8 cores and 79 CPU-minutes for both configurations (`make signoff`), of which the table rows took 10.4 minutes and the three faults 1.4 minutes. .ci/run on a clean clone with an empty HOME, tests included, took 15.6 minutes and 94 CPU-minutes on the same 8 cores, with the same figures. Each bench's time below is summed over its runs in that signoff run of signoff/medhold.toml. ngspice runs on one thread, so for a deck it is CPU time. The model bench runs two block decks at a time, and the flow runs OpenROAD, so their figures are elapsed time.
 
 | bench | runs | minutes |
 |---|---|---|
