@@ -221,8 +221,8 @@ def rising_edges(table, name, start, end):
 
 def report_armstop(table, span):
     start, end = span
-    if not table["time"][0] <= start < end <= table["time"][-1]:
-        raise MeasureError(f"wander {start:.4g} to {end:.4g} s lies outside the run")
+    # how near the arm latch came to flipping, for the convergence check; also refuses a span outside the run
+    arm_peak = window_max(table["time"], table["xdut.xlatch.arm"], start, end)
     counts = {name: rising_edges(table, column, start, end) for name, column in
               (("stop_edges", "stop"), ("rise_edges", "xdut.rise"), ("arm_sets", "xdut.xlatch.arm"),
                ("pk_sets", "pk"), ("holds", "hold"), ("resets", "reset"))}
@@ -236,8 +236,7 @@ def report_armstop(table, span):
     for name, count in counts.items():
         print(f"{name} = {count}")
     print(f"false_sets = {counts['arm_sets'] + counts['holds']}")
-    # how near the arm latch came to flipping, for the convergence check
-    print(f"arm_peak_mv = {window_max(table['time'], table['xdut.xlatch.arm'], start, end) * 1e3:.4f}")
+    print(f"arm_peak_mv = {arm_peak * 1e3:.4f}")
 
 
 # each bench's columns, what its log must give and its report
