@@ -15,10 +15,10 @@ rrst rst_n_source rst_n 1k
 iib vdd ibias dc 2u
 
 * baseline wander behind the shaper's 1 kohm, from 10 us, after the discard window
-* a 2 mV drop in 250 ns gives a sharp stop edge, a 1 mV/us fall, just past what the
-* keep-alive can follow, a slow one with x near its threshold; each climb is at
+* a 2 mV drop in 250 ns gives a sharp stop edge, a 3 mV/us fall, past the stop slope of
+* 1.2 to 1.4 mV/us at every corner, a slow one with x near its threshold; each climb is at
 * 1.33 mV/us, below the rise threshold's slope at every corner
-vsh vsh 0 pwl(0 0.5 10u 0.5 10.25u 0.498 11.75u 0.5 12.95u 0.4988 13.85u 0.5) r=10u
+vsh vsh 0 pwl(0 0.5 10u 0.5 10.25u 0.498 11.75u 0.5 12.15u 0.4988 13.05u 0.5) r=10u
 rsh vsh vin 1k
 
 xdut vdd 0 vin vout ibias gate reset pk stop medhold

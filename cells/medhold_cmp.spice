@@ -18,7 +18,11 @@ xnd3 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58
 xnd4 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * replica current, 0.2 ua over 10:1 into 20 na units
-xpr0 nrep ibc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* two-by-two series-parallel pmos units: the same current with four times the area
+xpr0a nrep ibc prm vdd sky130_fd_pr__pfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xpr0b prm ibc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xpr0c nrep ibc prn vdd sky130_fd_pr__pfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xpr0d prn ibc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xnr0 nrep nrep vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xnr1 nrep nrep vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xnr2 nrep nrep vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
@@ -30,19 +34,29 @@ xnr7 nrep nrep vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 p
 xnr8 nrep nrep vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xnr9 nrep nrep vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
-* rise reference: five m1 units on two 20 na copies, 8 na a unit
-* m2 carries more per unit than m1 at its larger vds, most at ff, 85 c, so a density
-* near 4.5 times rest keeps the arm slope under 6 mv/us at every corner
+* rise reference: eleven m1 units on five 20 na copies, 9.1 na a unit
+* m2 carries more per unit than m1 at its larger vds, most at ff, 85 c; with ik at 3.5 na a
+* density of 2.5 to 3.4 times rest over the corners keeps the arm slope at 2.2 to 4.8 mv/us, and
+* eleven units on five copies keep the reference's own spread below the pair's
 xrr1 vrise vrise vdd vdd sky130_fd_pr__pfet_01v8 w=1.12 l=0.35 as=0.17 ad=0.17 ps=1.12 pd=1.12
 xrr2 vrise vrise vdd vdd sky130_fd_pr__pfet_01v8 w=1.12 l=0.35 as=0.17 ad=0.17 ps=1.12 pd=1.12
 xrr3 vrise vrise vdd vdd sky130_fd_pr__pfet_01v8 w=1.12 l=0.35 as=0.17 ad=0.17 ps=1.12 pd=1.12
 xrr4 vrise vrise vdd vdd sky130_fd_pr__pfet_01v8 w=1.12 l=0.35 as=0.17 ad=0.17 ps=1.12 pd=1.12
 xrr5 vrise vrise vdd vdd sky130_fd_pr__pfet_01v8 w=1.12 l=0.35 as=0.17 ad=0.17 ps=1.12 pd=1.12
+xrr6 vrise vrise vdd vdd sky130_fd_pr__pfet_01v8 w=1.12 l=0.35 as=0.17 ad=0.17 ps=1.12 pd=1.12
+xrr7 vrise vrise vdd vdd sky130_fd_pr__pfet_01v8 w=1.12 l=0.35 as=0.17 ad=0.17 ps=1.12 pd=1.12
+xrr8 vrise vrise vdd vdd sky130_fd_pr__pfet_01v8 w=1.12 l=0.35 as=0.17 ad=0.17 ps=1.12 pd=1.12
+xrr9 vrise vrise vdd vdd sky130_fd_pr__pfet_01v8 w=1.12 l=0.35 as=0.17 ad=0.17 ps=1.12 pd=1.12
+xrr10 vrise vrise vdd vdd sky130_fd_pr__pfet_01v8 w=1.12 l=0.35 as=0.17 ad=0.17 ps=1.12 pd=1.12
+xrr11 vrise vrise vdd vdd sky130_fd_pr__pfet_01v8 w=1.12 l=0.35 as=0.17 ad=0.17 ps=1.12 pd=1.12
 xrs0 vrise nrep vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xrs1 vrise nrep vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xrs2 vrise nrep vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xrs3 vrise nrep vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xrs4 vrise nrep vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * stop reference: four m1 units at a quarter of the resting density
-* the sink is ten reference units in series, so it carries a tenth of 20 na
+* the sink is seven reference units in series, so it carries a seventh of 20 na
 xsr1 vstop vstop vdd vdd sky130_fd_pr__pfet_01v8 w=1.12 l=0.35 as=0.17 ad=0.17 ps=1.12 pd=1.12
 xsr2 vstop vstop vdd vdd sky130_fd_pr__pfet_01v8 w=1.12 l=0.35 as=0.17 ad=0.17 ps=1.12 pd=1.12
 xsr3 vstop vstop vdd vdd sky130_fd_pr__pfet_01v8 w=1.12 l=0.35 as=0.17 ad=0.17 ps=1.12 pd=1.12
@@ -53,14 +67,15 @@ xss2 ss1 nrep ss2 vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd
 xss3 ss2 nrep ss3 vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xss4 ss3 nrep ss4 vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xss5 ss4 nrep ss5 vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xss6 ss5 nrep ss6 vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xss7 ss6 nrep ss7 vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xss8 ss7 nrep ss8 vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xss9 ss8 nrep vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xss6 ss5 nrep vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * comparators, output high when the second input is above the first
-xcr vdd vss x vrise nbias risenow medhold_cmp_stage
-xcs vdd vss vstop x nbias stop medhold_cmp_stage
+* rise pair lvt 4/1 with 4/2 loads, eight and four times the stop stage's areas: the rise
+* threshold sits at 2.5 to 3.4 times rest, so the pair's offset counts against (r - 1) ik;
+* its gate on x costs about 3 degrees of the loop's margin at ff, -40 c, 1.98 v
+xcr vdd vss x vrise nbias risenow medhold_cmp_stage wp=4 lp=1 wl=4 ll=2
+* stop pair lvt 1/0.5 with 2/1 loads, small to keep the load on x near 2 ff
+xcs vdd vss vstop x nbias stop medhold_cmp_stage wp=1 lp=0.5 wl=2 ll=1
 
 * rise is passed on only after it has lasted about 400 ns
 * the loop's own noise drives x past the rise threshold in bursts of a few hundred ns,
@@ -86,15 +101,14 @@ cwrd rd vss 1f
 
 .ends
 
-.subckt medhold_cmp_stage vdd vss ina inb nbias out
+.subckt medhold_cmp_stage vdd vss ina inb nbias out params: wp=1 lp=0.5 wl=2 ll=1
 
-* input pair, 1 ua tail
-* small lvt devices keep the load on x near 2 ff
-xna oa ina tail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xnb ob inb tail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* input pair, 1 ua tail, lvt, sized by the instance
+xna oa ina tail vss sky130_fd_pr__nfet_01v8_lvt w={wp} l={lp} as={0.29*wp} ad={0.29*wp} ps={2*wp+0.58} pd={2*wp+0.58}
+xnb ob inb tail vss sky130_fd_pr__nfet_01v8_lvt w={wp} l={lp} as={0.29*wp} ad={0.29*wp} ps={2*wp+0.58} pd={2*wp+0.58}
 * lvt load keeps oa above the tail when x sits 0.4 v below vdd
-xpa oa oa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xpb ob oa vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xpa oa oa vdd vdd sky130_fd_pr__pfet_01v8_lvt w={wl} l={ll} as={0.29*wl} ad={0.29*wl} ps={2*wl+0.58} pd={2*wl+0.58}
+xpb ob oa vdd vdd sky130_fd_pr__pfet_01v8_lvt w={wl} l={ll} as={0.29*wl} ad={0.29*wl} ps={2*wl+0.58} pd={2*wl+0.58}
 xnt0 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xnt1 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xnt2 tail nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58

@@ -38,7 +38,7 @@ Every bench whose latch decides a hold runs its transient at the settings below.
 Results
 -------
 
-A figure is settled when the run at tighter settings moves it by less than 1% of its row's limit and every hold, pk and arm decision is the same. All runs are on the extracted core with the other blocks from their schematics. The table gives each row's worst figure over the corners named, the largest change between the own and the tight run over those corners, and that change as a share of the limit.
+A figure is settled when the run at tighter settings moves it by less than 1% of its row's limit and every hold, pk and arm decision is the same. The runs below were made on the design before the keep-alive and comparator change (keep-alive of one unit on a ten-unit reference, rise reference five units on two copies), and ``make convergence`` was not run again on the present cells. All runs are on the extracted core with the other blocks from their schematics. The table gives each row's worst figure over the corners named, the largest change between the own and the tight run over those corners, and that change as a share of the limit.
 
 .. list-table:: Own settings against tighter ones (make convergence)
    :header-rows: 1

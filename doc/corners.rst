@@ -164,7 +164,7 @@ Only the loop missed a row there (40.5 degrees at ff_cold_hv), and every hot cor
 Final design
 ------------
 
-The design as landed: I0 about 2.7 uA, mirror units 1.12/0.35 um, an LVT input selector, a 22 uA tail with the NMOS tail at 5:4, and a 0.30 pF Miller capacitor in the buffer. The gate, cmp and buf benches run on the schematics, the loop and func benches on the extracted core with the other blocks as schematics.
+The design as landed: I0 about 2.7 uA, mirror units 1.12/0.35 um, an LVT input selector, a 22 uA tail with the NMOS tail at 5:4, a 0.30 pF Miller capacitor in the buffer, and, since attempt 17 below, a keep-alive sink of two units on a fourteen-unit reference (3.4 to 3.7 nA), a rise stage with a 4/1 um pair and 4/2 um loads, and the rise reference at eleven units on five copies. The cmp and func benches were run on the landed cells and the loop bench on the redrawn, extracted core, with the other blocks as schematics. The gate and buffer cells did not change, and their columns repeat the earlier runs of the gate and buf benches on those cells.
 
 .. list-table::
    :header-rows: 1
@@ -177,86 +177,84 @@ The design as landed: I0 about 2.7 uA, mirror units 1.12/0.35 um, an LVT input s
      - Func error (extracted)
    * - tt
      - 159 uS, 1.20
-     - 4.4, 0.28
-     - 50.8 deg
+     - 3.12, 0.26
+     - 53.7 deg
      - 80.9 deg
-     - -2.14 mV
+     - -2.20 mV
    * - ss_cold
      - 172 uS, 1.15
-     - 3.8, 0.25
-     - 52.7 deg
+     - 2.61, 0.22
+     - 55.7 deg
      - 96.9 deg
-     - -5.26 mV
+     - -5.39 mV
    * - ff_hot
      - 146 uS, 1.21
-     - 4.8, 0.34
-     - 55.0 deg
+     - 3.51, 0.31
+     - 54.8 deg
      - 69.8 deg
-     - -2.04 mV
+     - -2.12 mV
    * - ss_cold_hv
      - 183 uS, 1.21
-     - 4.5, 0.28
-     - 48.5 deg
+     - 3.18, 0.25
+     - 51.6 deg
      - 82.7 deg
-     - -2.21 mV
+     - -2.27 mV
    * - ss_hot_lv
      - 145 uS, 1.12
-     - 4.2, 0.28
-     - 57.1 deg
+     - 3.00, 0.25
+     - 58.8 deg
      - 94.7 deg
-     - -4.31 mV
+     - -4.42 mV
    * - ff_hot_lv
      - 140 uS, 1.17
-     - 4.2, 0.30
-     - 56.2 deg
+     - 3.01, 0.27
+     - 57.0 deg
      - 77.1 deg
-     - -1.96 mV
+     - -2.03 mV
    * - ff_cold_hv
      - 181 uS, 1.27
-     - 4.6, 0.28
-     - 44.3 deg (missed)
+     - 3.27, 0.25
+     - 47.5 deg
      - 67.2 deg
-     - -0.94 mV
+     - -0.99 mV
    * - ff_cold_lv
      - 180 uS, 1.15
-     - 3.8, 0.25
-     - 47.1 deg
+     - 2.65, 0.22
+     - 50.4 deg
      - 76.3 deg
-     - -1.92 mV
+     - -1.97 mV
    * - tt_cold
      - 179 uS, 1.21
-     - 4.2, 0.26
-     - 47.8 deg
+     - 2.92, 0.23
+     - 51.0 deg
      - 79.3 deg
-     - -1.58 mV
+     - -1.62 mV
    * - tt_hot
      - 146 uS, 1.17
-     - 4.5, 0.30
-     - 55.9 deg
+     - 3.26, 0.28
+     - 57.1 deg
      - 81.9 deg
-     - -1.45 mV
+     - -1.51 mV
    * - ss_cold_lowrc
      - as ss_cold
-     - 3.8, 0.25
-     - 47.3 deg
+     - 2.61, 0.22
+     - 50.7 deg
      - 86.6 deg
-     - -2.69 mV
+     - -2.77 mV
    * - ff_hot_highrc
      - as ff_hot
-     - 4.8, 0.34
-     - 59.7 deg
+     - 3.51, 0.31
+     - 59.4 deg
      - 78.9 deg
-     - -3.75 mV
+     - -3.84 mV
    * - ff_cold_highrc
      - as ff_cold_hv
-     - 4.6, 0.28
-     - 49.5 deg
+     - 3.27, 0.25
+     - 52.5 deg
      - 75.4 deg
-     - -1.43 mV
+     - -1.48 mV
 
-The three locked corners come from `signoff run signoff/medhold.toml` (loop, buf, func) and from the same `signoff sim` command (gate, cmp). The loop's unity gain at rest now lies between 0.83 and 1.60 MHz at every corner and crossing on the extracted core, hot ones included, against 0.20 to 0.61 MHz at the hot ones in the first cut. At ff_cold_hv the loop's margin is 51.8 degrees on the core's schematic and 44.3 degrees on the extracted core, so the row loop_stability_cold, which holds that crossing, is open in signoff/pending with that figure. Every other crossing keeps 47 degrees or more on the extracted core.
-
-The first cut's ss_cold_hv margin of 44.3 degrees above was also under 45. The final design has 48.5 degrees there on the extracted core.
+The three locked corners come from `signoff run signoff/medhold.toml` (loop, func) and from ``signoff sim signoff/medhold.toml cmp``; the crossings from ``signoff sim bench/crossings.toml BENCH --corner NAME --samples 0``. The loop's unity gain at rest lies between 0.87 and 1.67 MHz at every crossing on the extracted core. Every corner and crossing now keeps 47.5 degrees or more, lowest at ff_cold_hv, the crossing of row loop_stability_cold, against 44.3 degrees before the keep-alive change. On the core's schematic that crossing gives 53.5 degrees, so the drawn core still costs about 6 degrees there. The comparator's rise threshold lies at 2.61 to 3.51 times rest and its stop threshold at 0.22 to 0.31 times rest over the corners and crossings, against 3.8 to 4.8 and 0.25 to 0.34 before.
 
 Margins against the aims
 ------------------------
@@ -270,26 +268,34 @@ Margins against the aims
      - Where, netlist and run
    * - Transistor power at tt
      - 130 uW or less
-     - 116.8 uW, met
+     - 116.9 uW, met
      - worst of tracking, holding and a 700 mV event, extracted core, signoff run
+   * - Channel with its sequencer at tt
+     - 160 uW or less
+     - 145.7 uW, met
+     - power bench and flow bench (28.8 uW), signoff run
    * - Loop phase margin, every corner and crossing
      - 55 deg or more
-     - 44.3 deg at ff_cold_hv, missed (47.1 to 59.7 deg elsewhere, 50.8 deg at tt)
-     - extracted core, loop bench
+     - 47.5 deg at ff_cold_hv, missed (50.4 to 59.4 deg elsewhere, 53.7 deg at tt)
+     - extracted core, loop bench (section Final design)
    * - Buffer phase margin, every corner and crossing
      - 66 deg or more
      - 67.2 deg at ff_cold_hv, met
-     - schematic, buf bench
+     - schematic, buf bench (cell unchanged since that run)
    * - Pedestal, every corner
      - within ±5 mV
-     - -5.28 mV at ss_cold, missed by 0.28 mV (-3.72 mV on the core's schematic)
-     - extracted core, sweep at reltol 1e-4 and 5 ns steps (-5.27 mV and -3.71 mV at the earlier 1e-3 and 20 ns)
+     - -5.40 mV at ss_cold, missed by 0.40 mV (-3.79 mV on the core's schematic)
+     - extracted core, sweep, signoff run; schematic core, ``signoff sim ... sweep --schematic``
    * - INL, every corner
      - within ±2.1 mV
-     - 3.01 mV at ss_cold, missed (2.74 mV on the core's schematic)
-     - extracted core, sweep at reltol 1e-4 and 5 ns steps (2.995 mV and 2.72 mV at the earlier 1e-3 and 20 ns)
+     - 3.05 mV at ss_cold, missed (2.77 mV on the core's schematic)
+     - extracted core, sweep, signoff run
+   * - Shaper noise for one false hold a second, every corner
+     - 0.3 mV rms or more
+     - 0.23 mV rms at ss_cold, missed (0.37 at tt, 0.55 at ff_hot); 0.26 mV rms before the keep-alive change
+     - model_noise bench, an estimate from .noise by Rice's formula
 
-The loop margin, pedestal and INL aims pull against one another through the gate's tail. The recorded attempts, each on the schematic unless stated, were these (loop margin worst over the corners and crossings, pedestal and INL at ss_cold):
+The loop margin, pedestal and INL aims pull against one another through the gate's tail, and the loop margin and the false-hold aim through the keep-alive current (section Attempts on the drawn core). The recorded attempts on the gate's tail, each on the schematic unless stated, were these (loop margin worst over the corners and crossings, pedestal and INL at ss_cold):
 
 .. list-table::
    :header-rows: 1
@@ -351,52 +357,54 @@ Every sample's figure is in build/signoff/medhold/spec/values.csv after a signof
      - Result
    * - pedestal_mismatch, 300 mV at ss_cold
      - 40
-     - -11.81 to 7.84 mV, mean -1.83 mV, sigma 4.48 mV
-     - 40 of 40 within 15 mV, met
+     - -16.54 to 8.58 mV, mean -0.81 mV, sigma 4.77 mV
+     - 39 of 40 within 15 mV, met (at least 95%)
    * - small_pulse_mismatch, 10 mV at ff_hot
      - 20
-     - -5.48 to 5.17 mV over 17 samples, samples 3, 7 and 14 hold nothing
-     - open
+     - -12.06 to 5.05 mV, every sample holds
+     - met
    * - loop_stability_mismatch, ff at -40 C and 1.98 V
      - 20
-     - 31.9 to 64.9 deg, mean 44.1 deg, sigma 9.8 deg, 13 samples under 45 deg
+     - 36.7 to 61.3 deg, mean 47.1 deg, sigma 5.7 deg, 7 samples under 45 deg
      - open
 
-The spread of the loop's margin comes from the mirror ratio at rest. M2 is one 1.12/0.35 um unit in weak inversion, so its threshold mismatch moves ln k by about 0.3 when cold, and the ratio of the mirror pole to the loop's unity gain goes as k squared. The same unit sets the current that reaches hold against the rise reference, which is why three samples never arm on the smallest pulse (failure note cmp_small_pulse_mismatch). The attempts below show that the rise stage's input pair weighs more than M2 in that row.
+The sample outside 15 mV at ss_cold (sample 6, -16.54 mV) tracks the pulse's rise 61 mV behind the input 0.5 us before the peak and 25 mV behind at the peak, so its loop is slow on the steep part of the pulse, where the gate runs near its largest current; rise, stop and the latch act at the expected times (waveforms of that sample's deck read). Changing the number of devices changes every sample's draw, so the samples of this run are not those of the earlier table (40 of 40 within -11.81 to 7.84 mV).
+
+The spread of the loop's margin comes from the mirror ratio at rest. M2 is one 1.12/0.35 um unit in weak inversion, so its threshold mismatch moves ln k by about 0.3 when cold, and the ratio of the mirror pole to the loop's unity gain goes as k squared. The same unit sets the current that reaches hold against the rise reference. Before attempt 17 three samples never armed on the smallest pulse (failure note cmp_small_pulse_mismatch), and the attempts below show that the rise stage's input pair weighed more than M2 in that row.
 
 Held value where the loop's margin is lowest
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The mc bench ran 20 mismatch samples at ff, -40 C and 1.98 V, the crossing of loop_stability_mismatch, with pulses of 10, 300 and 700 mV (``make mc-cold``, extracted core, reltol 1e-4 and 5 ns steps). Pedestals are in mV. The margins are the worst over the input range of the same sample numbers in the loop bench (``signoff run signoff/medhold.toml --only spec`` before the change of transient settings, which the loop's AC analysis does not use).
+The mc bench ran 20 mismatch samples at ff, -40 C and 1.98 V, the crossing of loop_stability_mismatch, with pulses of 10, 300 and 700 mV (``make mc-cold``, extracted core, reltol 1e-4 and 5 ns steps, on the landed design of attempt 17). Pedestals are in mV. The margins are the worst over the input range of the same sample numbers in the loop bench of the signoff run.
 
    ======  ===========  ==========  ==========  ==========
    Sample  Margin, deg  10 mV       300 mV      700 mV
    ======  ===========  ==========  ==========  ==========
-   1       35.8         -1.26       -1.05       5.14
-   2       57.6         -2.56       -3.94       -4.12
-   3       36.1         none held   -0.40       2.13
-   4       39.4         -2.18       -2.30       2.11
-   5       32.4         -3.17       -2.86       3.67
-   6       39.4         -1.74       -2.11       -3.96
-   7       43.1         none held   2.00        5.43
-   8       39.1         -0.69       -0.80       1.40
-   9       31.9         4.45        4.62        7.92
-   10      64.9         -4.05       -6.48       -10.08
-   11      54.4         -0.11       -0.93       0.94
-   12      41.3         -6.20       -6.42       -5.29
-   13      59.5         -6.64       -7.91       -2.24
-   14      40.5         none held   -5.09       -1.65
-   15      49.9         0.59        0.17        4.04
-   16      42.7         0.47        0.32        2.69
-   17      35.8         -0.01       0.10        4.80
-   18      46.9         1.50        0.97        0.44
-   19      32.8         -0.81       -0.87       4.58
-   20      59.1         1.43        -0.85       -6.21
+   1       39.4         -4.98       -5.03       -1.63
+   2       44.2         0.90        1.01        9.25
+   3       45.6         -1.66       -1.80       0.88
+   4       48.0         4.34        4.06        7.43
+   5       48.8         0.80        0.78        5.42
+   6       60.8         -13.87      -15.26      -12.61
+   7       46.4         4.55        4.42        8.90
+   8       45.2         -0.91       -1.14       2.36
+   9       41.8         -0.70       -0.90       3.21
+   10      48.0         0.80        0.27        -0.88
+   11      54.6         -2.77       -3.47       -1.55
+   12      39.4         -3.64       -3.75       -6.52
+   13      55.3         -8.28       -9.12       -7.53
+   14      50.2         -3.72       -4.28       -2.95
+   15      39.4         -0.14       -0.10       5.14
+   16      49.0         -0.61       -0.90       0.98
+   17      50.9         -4.19       -4.46       2.40
+   18      51.5         2.82        2.46        1.33
+   19      46.4         1.96        1.83        1.69
+   20      36.2         1.44        1.13        -4.10
    ======  ===========  ==========  ==========  ==========
 
-At 300 mV every sample holds within -7.91 to +4.62 mV, and at 700 mV within -10.08 to +7.92 mV, so every sample that holds is inside the 15 mV of the specification's mismatch run, and all but sample 10 at 700 mV inside 8 mV. The 10 mV pulse is lost in samples 3, 7 and 14, as at 85 C (small_pulse_mismatch). ``make mc-cold`` therefore exits with an error on those three samples.
+Every sample holds every pulse, the 10 mV one included. At 700 mV every sample holds within -12.61 to +9.25 mV. At 300 mV every sample but one holds within -9.12 to +4.42 mV. Sample 6 holds -15.26 mV there, 0.26 mV outside the 15 mV of the specification's mismatch run, and about -14 mV at every amplitude. It is the sample of highest margin (60.8 deg), and its error is nearly the same at every amplitude, as an offset's would be. The same sample number at ff_hot holds -11.89 mV on the 10 mV pulse, and in attempt 16 it rested 11.4 mV below the input before the pulse (waveforms read); that is the gate's and buffer's mismatch rather than the loop's dynamics. The mismatch run that the specification names, at ss_cold, holds 39 of 40 samples within 15 mV (row pedestal_mismatch met). ``make mc-cold`` exits with an error because of sample 6.
 
-The held value follows the margin. At 700 mV the three samples under 33 deg hold +3.7 to +7.9 mV and the four above 57 deg hold -10.1 to -2.2 mV, as a loop that overshoots the top more as its margin falls would do (the waveforms were not read). No sample of low margin holds a wrong value at 300 or 700 mV, and the lowest margin (31.9 deg, sample 9) gives the largest positive pedestal, +7.9 mV at 700 mV. The mc and loop decks instantiate the channel's blocks in the same order, and that correlation suggests that a sample number draws the same devices in both, but this was not checked device by device.
+The held value at 700 mV still rises as the margin falls, less steeply than before: the samples under 40 deg hold -6.5 to +5.1 mV there. Changing the number of devices changes each sample's draw, so these samples are not those of the table that this one replaces (the design before the change, where samples 3, 7 and 14 lost the 10 mV pulse and every sample that held stayed within -10.08 to +7.92 mV).
 
 Attempts at the mismatch rows
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -575,6 +583,82 @@ Power at tt is 117.0 uW with attempt 9 on the core as drawn, and 40 of 40 sample
 
 A shorter persistence was not run as an attempt. At the landed arm slope the false-hold estimate at tt stays at 0.3 mV or more down to about 350 ns (Rice's formula on the landed schematic's .noise at tt), while the comparator's rise stage asserted for 264 to 352 ns in the failing samples of attempts 4, 5 and 7 and not at all in the landed design's one (risenow saved in copies of those samples' decks). A shorter persistence therefore saves few of them.
 
-The small pulse row can be met without redrawing the core. Most of the arm slope's spread comes from the rise stage's input pair, and a larger pair with the rise reference moved toward rest (attempt 6, or attempt 9) holds every sample on the core as drawn. The false-hold estimate at tt sets how far the reference can move, and a larger pair costs about 2 degrees of loop margin for each quadrupling of its area, through its gate on x.
+Attempts 1 to 10 left the following picture. The small pulse row can be met without redrawing the core. Most of the arm slope's spread comes from the rise stage's input pair, and a larger pair with the rise reference moved toward rest (attempt 6, or attempt 9) holds every sample on the core as drawn. The false-hold estimate at tt sets how far the reference can move, and a larger pair costs about 2 degrees of loop margin for each quadrupling of its area, through its gate on x.
 
 The loop row is out of reach with these changes on the core as drawn. Attempt 8 meets it on the schematic core at 45.0 degrees with no margin, and attempt 9, the same circuit with one device moved to the bias, misses it there by 1.1 degrees in one sample. On the core as drawn the best worst sample is 39.0 degrees (attempt 9) or 43.4 degrees (attempt 10), and attempt 10 loses four small pulses, because the larger Ik widens the arm slope's spread. A larger M2 cuts the spread of k only at the cost of x's load or, in a series stack, of phase (attempts 1 and 2). A larger k from more M1 units was not run. It would cost the 700 mV pedestal and INL at ss_cold through the loop's time constant k Ch/Gm, and the INL there is already 3.00 mV of 3.5 mV on the core as drawn.
+
+Attempts on the drawn core
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Attempts 11 to 17 each changed the cells and, where the core changed, the table of layout/medhold_core.py, and were run on the redrawn and extracted core with
+
+::
+
+   signoff sim signoff/medhold.toml loop --corner ff_hot --at temp=-40 --samples 20 -j 6
+   signoff sim signoff/medhold.toml mc --corner ff_hot --at a1=0.01 --samples 20 -j 6
+   signoff sim signoff/medhold.toml model --corner ss_cold
+   signoff sim signoff/medhold.toml cmp --corner ss_cold --samples 40 -j 8
+
+The loop's margin at ff, -40 C and 1.98 V is the nominal figure and the worst of 20 samples with the number under 45 degrees. The arm slope is the model bench's block-run figure at ss_cold and, where run, ff_hot. The rise ratio is the comparator bench's rise threshold over the resting current, the median and the least of 40 mismatch samples at ss_cold, which shows how near rest the threshold can fall. The keep-alive is given as output units over reference diode units on the 20 nA reference.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Loop, nominal and worst (under 45)
+     - Small pulse, ff_hot
+     - Arm slope, ss_cold and ff_hot
+     - Rise ratio at ss_cold
+   * - previous design
+     - keep-alive 1:10, rise reference five units on two copies, stop sink ten in series
+     - 44.3, 31.9 (13)
+     - 17 of 20
+     - 2.42, 4.71 mV/us
+     - 3.83, least 1.53
+   * - 11
+     - M2 two units and M1 twenty, keep-alive 4:10, rise pair 4/1 with 4/2 loads, rise reference fifteen units on four copies, stop sink six in series
+     - 55.4, 39.8 (3)
+     - 20 of 20, -6.52 to 3.13 mV
+     - 0.77, 2.88 mV/us
+     - not run
+   * - 12
+     - keep-alive 3:10, rise reference thirteen units on six copies, stop sink three in series
+     - 61.6, 47.2 (0)
+     - 19 of 20; sample 8 never raises rise, its pair's offset over 23 mV
+     - 1.06 mV/us at ss_cold
+     - not run
+   * - 13
+     - as 12 with a 2/1 rise pair
+     - 60.0, 45.6 (0)
+     - 20 of 20, -6.10 to 8.30 mV
+     - 1.05, 2.96 mV/us; the channel's own noise arms the latch more than once a second at ss_cold (model_noise)
+     - not run
+   * - 14
+     - keep-alive 2:10, rise reference eleven units on five copies, stop sink five in series
+     - 55.5, 35.2 (2)
+     - 20 of 20, -4.16 to 5.87 mV
+     - 1.94, 4.20 mV/us; false hold at ss_cold 0.183 mV
+     - 2.00, least 1.01
+   * - 15
+     - as 14 with the rise pair 4/1 and 4/2 loads, and the keep-alive and replica references' single devices as two-by-two series-parallel units
+     - not run
+     - not run
+     - not run
+     - 1.99, least 1.18
+   * - 16
+     - as 15 with the keep-alive 2:14, rise reference twelve units on five copies, stop sink seven in series
+     - 47.4, 36.7 (7)
+     - 20 of 20, -12.06 to 5.05 mV
+     - 1.92, 4.25 mV/us; false hold at ss_cold 0.180 mV
+     - 2.41, least 1.39
+   * - 17 (landed)
+     - as 16 with the rise reference at eleven units on five copies
+     - 47.5, 36.2 (6)
+     - 20 of 20, -11.89 to 4.96 mV
+     - 2.22, 4.81 mV/us; false hold at ss_cold 0.227 mV
+     - 2.67, least 1.50
+
+Attempt 11 also added 3.8 fF of drawn wiring to x (11.7 fF against 7.9 fF), because the mirror's row doubled in length. Attempts 12 and 13 meet both loop rows and attempt 13 the small pulse row too, but the arm slope at ss_cold falls to about 1 mV/us and the channel's own noise arms the latch there (failure note keepalive_arm_threshold_cold). Attempt 14 keeps the arm slope but leaves the rise threshold at 1.01 times rest in one of 40 samples at ss_cold; such a channel would arm on baseline noise. Attempt 15 cuts the rise ratio's spread from 0.385 to 0.256 in ln. Attempt 16 lowers the keep-alive to about 1.6 times the earlier one (3.4 to 3.7 nA in the model bench's block runs, against 2.2 to 2.4 nA), and attempt 17 raises the rise reference by a tenth, so that the lowest of 40 samples keeps its threshold at 1.50 times rest, against 1.53 before the change and 1.38 in attempt 13, whose own noise armed the latch. In the 10 mV samples that hold furthest from zero (-12.06 mV in attempt 16, -11.89 mV in 17, sample 6 both times) the loop rests 11.4 mV below the input before the pulse arrives, the offset of that sample's gate and buffer (waveforms read).
+
+The three loop rows and the rise threshold's distance from rest pull against one another through the keep-alive current: the loop's margin grows by about 16 degrees for each doubling of Ik, while the arm slope (R - 1) Ik/Ch has to stay within about 2 to 5 mV/us over the corners, so R falls toward 1 as Ik rises, and the spread of ln R then reaches rest. That spread is 0.26 at best here; by the decomposition above, what the larger pair and loads leave is mostly M2 and the reference chain, which was not measured again for attempts 16 and 17. The landed attempt 17 meets loop_stability_cold and small_pulse_mismatch. loop_stability_mismatch stays open with 36.2 degrees in the worst sample. Meeting it without the rest-arming tail needs the rise threshold referred to the channel's own resting current, for example x sampled at rest, which was not attempted.

@@ -1,7 +1,7 @@
 medhold peak detect and hold channel
 ====================================
 
-medhold captures the peak of positive 2 us semigaussian (CR-RC^4) shaper pulses of 10 to 700 mV on a 0.5 V baseline and holds it for the ADC of a gamma-ray spectroscopy readout chip. It is built in SKY130 with 1.8 V devices only and works from 1.62 to 1.98 V and from -40 to 85 C. The hold loop is a rectifying current mirror with a dynamic keep-alive: a transconductance gate compares the input with the buffered held value and draws current from the diode side of a PMOS mirror, whose output charges a 2.02 pF MIM hold capacitor. A keep-alive sink of about 2 nA keeps the mirror conducting while the channel tracks, and a latched comparator on the mirror's gate switches it off once the peak has passed, so that only leakage acts on the held value. A synthesisable sequencer clocked at 10 MHz resets the channel and raises hold for the ADC.
+medhold captures the peak of positive 2 us semigaussian (CR-RC^4) shaper pulses of 10 to 700 mV on a 0.5 V baseline and holds it for the ADC of a gamma-ray spectroscopy readout chip. It is built in SKY130 with 1.8 V devices only and works from 1.62 to 1.98 V and from -40 to 85 C. The hold loop is a rectifying current mirror with a dynamic keep-alive: a transconductance gate compares the input with the buffered held value and draws current from the diode side of a PMOS mirror, whose output charges a 2.02 pF MIM hold capacitor. A keep-alive sink of about 3.5 nA keeps the mirror conducting while the channel tracks, and a latched comparator on the mirror's gate switches it off once the peak has passed, so that only leakage acts on the held value. A synthesisable sequencer clocked at 10 MHz resets the channel and raises hold for the ADC.
 
 .. code-block:: text
 
@@ -75,7 +75,7 @@ The sequencer (rtl/medhold_seq.sv) has these ports:
 Operation
 ---------
 
-While the channel tracks, the gate draws Gm (vin - vout - Vos) from the mirror's diode, clipped between zero and its largest current, and the mirror sources a tenth of it into the hold node, from which the keep-alive sink takes Ik. At rest the mirror carries k Ik, so the loop follows the input both ways, and it can fall at most at Ik/Ch. On a pulse's rise the mirror current exceeds about 4.4 times its resting value, and the comparator raises rise once that has lasted about 450 ns, which arms the latch. After the peak the input falls faster than the hold node can follow, the gate's current stops and the mirror's gate rises. When the mirror current falls below about a quarter of rest the comparator raises stop, and the armed latch sets pk, turns the keep-alive off and pulls the mirror's gate to vdd. The buffer closes the loop at vout, so its offset lies inside the loop.
+While the channel tracks, the gate draws Gm (vin - vout - Vos) from the mirror's diode, clipped between zero and its largest current, and the mirror sources a tenth of it into the hold node, from which the keep-alive sink takes Ik. At rest the mirror carries k Ik, so the loop follows the input both ways, and it can fall at most at Ik/Ch. On a pulse's rise the mirror current exceeds about 2.5 to 3.4 times its resting value (ss_cold to ff_hot), and the comparator raises rise once that has lasted about 440 to 570 ns, which arms the latch. After the peak the input falls faster than the hold node can follow, the gate's current stops and the mirror's gate rises. When the mirror current falls below about a quarter of rest the comparator raises stop, and the armed latch sets pk, turns the keep-alive off and pulls the mirror's gate to vdd. The buffer closes the loop at vout, so its offset lies inside the loop.
 
 The sequencer samples pk, lowers gate, which steers the gate's input from vin to vss so that no later pulse can charge Ch, and raises hold for the ADC. The reset has two phases. In CLEAR (reset high, gate low) the latch and its arm are cleared and the hold node is pulled to vss. In SETTLE (reset and gate high) the hold node is released and the loop brings it up to vin while the latch is still held clear. A pk within the first 20 clocks of TRACK belongs to a pulse that began during the reset, and the sequencer discards it and starts a new reset without raising hold. A stop that stays high for 100 clocks in TRACK without pk (a tail that falls too fast for the loop to follow) also returns the sequencer to CLEAR.
 
@@ -127,36 +127,36 @@ The rows below are the specification's and the project's own, as signoff/medhold
      - Bench
    * - function_tt, held minus peak, worst
      - ±8 mV
-     - -2.15 mV
+     - -2.20 mV
      - 
      - 
      - extracted core
      - func
    * - function, held minus peak, worst
      - ±8 mV
-     - -2.15 mV
-     - -5.27 mV
-     - -2.05 mV
+     - -2.20 mV
+     - -5.39 mV
+     - -2.12 mV
      - extracted core
      - func
    * - pedestal, 10 to 700 mV, worst
      - ±8 mV
-     - -2.29 mV
-     - -5.28 mV
-     - -2.01 mV
+     - -2.35 mV
+     - -5.40 mV
+     - -2.09 mV
      - extracted core
      - sweep
    * - inl, endpoint fit, worst
      - ±3.5 mV
-     - -1.48 mV
-     - 3.01 mV
-     - 0.35 mV
+     - -1.47 mV
+     - 3.05 mV
+     - 0.37 mV
      - extracted core
      - sweep
    * - pedestal_mismatch, share of 40 samples within 15 mV, 300 mV
      - at least 0.95
      - 
-     - 1.00 (40 of 40)
+     - 0.975 (39 of 40)
      - 
      - extracted core
      - mc
@@ -176,16 +176,16 @@ The rows below are the specification's and the project's own, as signoff/medhold
      - pileup
    * - power, worst of tracking, holding and a 700 mV event
      - 160 uW
-     - 116.8 uW
+     - 116.9 uW
      - 
      - 
      - extracted core
      - power
    * - loop_stability, phase margin
      - at least 45 deg
-     - 50.8 deg
-     - 52.7 deg
-     - 55.0 deg
+     - 53.7 deg
+     - 55.7 deg
+     - 54.8 deg
      - extracted core
      - loop
    * - buffer_stability, phase margin
@@ -197,23 +197,23 @@ The rows below are the specification's and the project's own, as signoff/medhold
      - buf
    * - model_agreement, model's held value minus the transistors', 300 mV
      - ±2 mV
-     - -0.73 mV
-     - -0.74 mV
-     - -0.64 mV
+     - -0.84 mV
+     - -0.85 mV
+     - -0.76 mV
      - model and extracted core
      - model
    * - arm_slope, hold node's slope at which rise arms
      - 0 to 9.25 mV/us
-     - 3.57 mV/us
-     - 2.42 mV/us
-     - 4.71 mV/us
+     - 3.48 mV/us
+     - 2.22 mV/us
+     - 4.81 mV/us
      - block runs, extracted core
      - model
    * - stop_slope, hold node's falling slope at which stop rises
      - 0 to 4.6 mV/us
-     - 0.80 mV/us
-     - 0.71 mV/us
-     - 0.87 mV/us
+     - 1.30 mV/us
+     - 1.15 mV/us
+     - 1.42 mV/us
      - block runs, extracted core
      - model
    * - sequencer_bench, failures
@@ -237,7 +237,7 @@ The rows below are the specification's and the project's own, as signoff/medhold
      - 
      - routed netlist
      - flow
-   * - stop_arming, arm sets and holds on 25 stop edges with rise low
+   * - stop_arming, arm sets and holds on 31 stop edges with rise low
      - 0
      - 0
      - 0
@@ -248,26 +248,26 @@ The rows below are the specification's and the project's own, as signoff/medhold
      - at least 45 deg
      - 
      - 
-     - 44.3 deg, open
+     - 47.5 deg
      - extracted core
      - loop
    * - loop_stability_mismatch (same crossing, 20 samples)
      - at least 45 deg
      - 
      - 
-     - worst 31.9 deg, 13 below, open
+     - worst 36.2 deg, 6 below, open
      - extracted core
      - loop
    * - small_pulse_mismatch (10 mV at ff_hot, 20 samples)
      - ±15 mV
      - 
      - 
-     - 3 samples hold nothing, open
+     - 20 of 20 hold, -11.89 to 4.96 mV
      - extracted core
      - mc
    * - pedestal_typical_stretch
      - ±3 mV
-     - -2.29 mV
+     - -2.35 mV
      - 
      - 
      - extracted core
@@ -280,9 +280,9 @@ The rows below are the specification's and the project's own, as signoff/medhold
      - extracted core
      - droop
 
-Every row of the specification is met at every corner. The droop row's 10 us window resolves about 1 uV/us, so its figures say only that droop lies well below that (section Droop). Every bench whose latch decides a hold runs at reltol 1e-4 with steps of at most 5 ns (convergence.rst). The row stop_arming, of the project's own, is met at every corner. Three rows of the project's own stay open, each with its figure in signoff/pending: the loop's margin at its worst crossing, which the drawn core's wiring on x brought below 45 degrees, and the two mismatch rows below.
+Every row of the specification is met at every corner. The droop row's 10 us window resolves about 1 uV/us, so its figures say only that droop lies well below that (section Droop). Every bench whose latch decides a hold runs at reltol 1e-4 with steps of at most 5 ns (convergence.rst). The rows stop_arming, loop_stability_cold and small_pulse_mismatch, of the project's own, are met. One row of the project's own stays open with its figure in signoff/pending: the loop's margin under mismatch at its worst crossing (section Mismatch).
 
-The crossings of the specification's ranges (ss at -40 C and 1.98 V, ss at 85 C and 1.62 V, ff at 85 C and 1.62 V, ff at -40 C at both supplies, tt at both temperature ends, passives against transistors) were run once for each block outside CI; corners.rst gives their tables. The only crossing that misses a row is ff at -40 C and 1.98 V, which holds the loop at 44.3 degrees on the extracted core (row loop_stability_cold).
+The crossings of the specification's ranges (ss at -40 C and 1.98 V, ss at 85 C and 1.62 V, ff at 85 C and 1.62 V, ff at -40 C at both supplies, tt at both temperature ends, passives against transistors) were run once for each block outside CI; corners.rst gives their tables. No crossing misses a row. The loop's margin is lowest at ff, -40 C and 1.98 V, 47.5 degrees on the extracted core (row loop_stability_cold).
 
 Mismatch
 --------
@@ -296,23 +296,23 @@ Mismatch
      - Result
    * - pedestal_mismatch, 300 mV at ss_cold
      - 40
-     - -11.81 to 7.84 mV, mean -1.83 mV, sigma 4.54 mV
-     - 40 of 40 within 15 mV, met
+     - -16.20 to 8.64 mV, mean -0.79 mV, sigma 4.73 mV
+     - 39 of 40 within 15 mV, met
    * - small_pulse_mismatch, 10 mV at ff_hot
      - 20
-     - -5.48 to 5.17 mV over 17 samples, sigma 2.62 mV
-     - 3 samples hold nothing, open
+     - -11.89 to 4.96 mV, sigma 3.97 mV
+     - every sample holds, met
    * - loop_stability_mismatch, ff at -40 C and 1.98 V
      - 20
-     - 31.9 to 64.9 deg, mean 44.1 deg, sigma 10.1 deg
-     - 13 samples under 45 deg, open
+     - 36.2 to 60.8 deg, mean 47.1 deg, sigma 5.9 deg
+     - 6 samples under 45 deg, open
 
-Both open rows come from the mirror ratio at rest, which rests on one M2 unit in weak inversion. Its threshold mismatch moves the ratio by tens of percent when cold, the loop's margin goes as its square, and the same ratio sets the current that reaches hold against the comparator's rise reference, so that in some samples rise lasts less than its persistence on the smallest pulse. corners.rst records the attempts at both rows.
+The open row comes from the mirror ratio at rest, which rests on one M2 unit in weak inversion. Its threshold mismatch moves the ratio by tens of percent when cold, and the loop's margin goes as its square. The keep-alive sink of two units on a fourteen-unit reference, about 1.6 times the earlier current (3.4 to 3.7 nA against 2.2 to 2.4 nA, model bench), and a rise stage with eight times the pair's area lift the nominal margin there from 44.3 to 47.5 degrees and hold every small pulse. A larger keep-alive meets the row but brings the rise threshold so near rest that mismatch can put it there: corners.rst records the attempts. The comparator bench under mismatch at ss_cold (40 samples) puts the rise threshold at 2.67 times rest in the median sample and 1.50 times in the lowest, against 3.83 and 1.53 before the change. The sample outside 15 mV at ss_cold is one whose loop runs slow on the pulse's steep part; corners.rst describes it.
 
 Power
 -----
 
-The channel's transistors draw 116.8 uW at tt, worst over tracking, holding and one whole 700 mV event cycle (power bench, extracted core). The sequencer's power comes from the stock flow's routed netlist at tt (sky130_fd_sc_hd__tt_025C_1v80) and 10 MHz, with the switching activity of a gate-level Icarus run of that netlist over 10 ms of events arriving at random at 29.9 kHz (299 events, 202 holds), read into OpenROAD as a VCD with every pin annotated (flow bench, ``signoff sim signoff/medhold.toml flow``).
+The channel's transistors draw 116.9 uW at tt, worst over tracking, holding and one whole 700 mV event cycle (power bench, extracted core). The sequencer's power comes from the stock flow's routed netlist at tt (sky130_fd_sc_hd__tt_025C_1v80) and 10 MHz, with the switching activity of a gate-level Icarus run of that netlist over 10 ms of events arriving at random at 29.9 kHz (299 events, 202 holds), read into OpenROAD as a VCD with every pin annotated (flow bench, ``signoff sim signoff/medhold.toml flow``).
 
 .. list-table::
    :header-rows: 1
@@ -321,7 +321,7 @@ The channel's transistors draw 116.8 uW at tt, worst over tracking, holding and 
      - Power at tt
      - Run
    * - channel, transistors
-     - 116.8 uW
+     - 116.9 uW
      - power bench, extracted core
    * - sequencer, sequential cells
      - 14.14 uW
@@ -333,17 +333,17 @@ The channel's transistors draw 116.8 uW at tt, worst over tracking, holding and 
      - 0.64 uW
      - flow bench
    * - total
-     - 145.6 uW (limit 160 uW)
+     - 145.7 uW (limit 160 uW)
      -
 
-The sequencer's power is almost all clock: the tree and the 34 flip-flops' internal clock power. With every input toggling on one clock in ten (set_power_activity -input -activity 0.1) the flow reports 48.0 uW, which would give 164.8 uW in all. That activity is far above the channel's, whose count, test and rst_n stay put and whose pk and stop change twice an event. The kit's functional cell models give the gates no delay, so glitches are not counted in the combinational part.
+The sequencer's power is almost all clock: the tree and the 34 flip-flops' internal clock power. With every input toggling on one clock in ten (set_power_activity -input -activity 0.1) the flow reports 48.0 uW, which would give 164.9 uW in all. That activity is far above the channel's, whose count, test and rst_n stay put and whose pk and stop change twice an event. The kit's functional cell models give the gates no delay, so glitches are not counted in the combinational part.
 
 Noise and false holds
 ---------------------
 
-The channel's input-referred density at 159 kHz, the peak of the shaper's noise, is 27.4 nV/sqrt(Hz) at tt, 23.6 at ss_cold and 31.0 at ff_hot (noise_ac bench, extracted core; noise.rst). The transient noise bench found no hold, pk or rise edge in 200 us of 0.3 mV rms shaper noise, with and without the channel's own white noise, at the three corners and three crossings. 200 us can show no rate near one a second, so the false-hold rate is estimated from .noise by Rice's formula (model_noise bench, ``make model-runs``).
+The channel's input-referred density at 159 kHz, the peak of the shaper's noise, was 27.4 nV/sqrt(Hz) at tt, 23.6 at ss_cold and 31.0 at ff_hot (noise_ac bench, extracted core; noise.rst), and the transient noise bench found no hold, pk or rise edge in 200 us of 0.3 mV rms shaper noise, with and without the channel's own white noise, at the three corners and three crossings. Both ran on the design before the keep-alive and comparator change and were not run again (make noise). 200 us can show no rate near one a second, so the false-hold rate is estimated from .noise by Rice's formula (model_noise bench, ``make model-runs``).
 
-The comparator watches x, whose voltage gives the current that the gate draws from the mirror. The bench takes the noise at x from .noise while the channel tracks at the baseline, the shaper's part through the loop's gain to x and the channel's own part, and turns it into mirror current with the diode's slope, which it finds from the comparator's two reference voltages at the operating point (47.6 to 51.9 mV an e-fold). A hold needs rise first, and rise must last for its persistence T, so the rate at which the current averaged over T rises through the rise threshold bounds the rate of false holds from above. Stop is crossed millions of times a second by the loop's own noise, which is why the latch is armed by rise alone.
+The comparator watches x, whose voltage gives the current that the gate draws from the mirror. The bench takes the noise at x from .noise while the channel tracks at the baseline, the shaper's part through the loop's gain to x and the channel's own part, and turns it into mirror current with the diode's slope, which it finds from the comparator's two reference voltages at the operating point (48.3 to 53.1 mV an e-fold). A hold needs rise first, and rise must last for its persistence T, so the rate at which the current averaged over T rises through the rise threshold bounds the rate of false holds from above. Stop is crossed millions of times a second by the loop's own noise, which is why the latch is armed by rise alone.
 
 .. list-table:: Estimate from .noise (model_noise bench, extracted core and block schematics)
    :header-rows: 1
@@ -355,32 +355,32 @@ The comparator watches x, whose voltage gives the current that the gate draws fr
      - Arming rate at 0.3 mV rms
      - Largest shaper noise for one false hold a second
    * - tt
-     - 20.7 nA
-     - 4.32, 0.277
-     - 470 ns
-     - 0.0023 /s
-     - 0.39 mV rms
+     - 32.8 nA
+     - 3.05, 0.249
+     - 478 ns
+     - 0.011 /s
+     - 0.37 mV rms
    * - ss_cold
-     - 21.6 nA
-     - 3.66, 0.238
-     - 558 ns
-     - 16 /s
-     - 0.26 mV rms
+     - 34.2 nA
+     - 2.55, 0.209
+     - 566 ns
+     - 96 /s
+     - 0.23 mV rms
    * - ff_hot
-     - 19.8 nA
-     - 4.74, 0.328
-     - 430 ns
-     - 2e-8 /s
-     - 0.56 mV rms
+     - 31.1 nA
+     - 3.44, 0.299
+     - 436 ns
+     - 4e-8 /s
+     - 0.55 mV rms
 
-The largest shaper noise on the baseline for fewer than one false hold a second is therefore 0.26 mV rms, set by ss_cold, where the rise threshold lies closest to rest. It is an estimate from .noise: ngspice's devices are silent in transient, and the noise at x, 40 to 46 mV rms from 1 kHz to 100 MHz, is not small against the diode's slope, so the linear step from x to current is rough. The same bench gives a stop rate of 3.5 to 4.1 million a second, while the transient bench counts 0.5 million a second with the channel's own noise (noise.rst), so the estimate leans high.
+The largest shaper noise on the baseline for fewer than one false hold a second is therefore 0.23 mV rms, set by ss_cold, where the rise threshold lies closest to rest. Before the keep-alive was raised to its present 3.4 to 3.7 nA it was 0.26 mV rms (16 false holds a second at 0.3 mV rms, against 96 now); the aim of 0.3 mV rms at every corner is met at tt and ff_hot and missed at ss_cold (corners.rst, Margins against the aims). It is an estimate from .noise: ngspice's devices are silent in transient, and the noise at x, 29 to 36 mV rms of the channel's own from 1 kHz to 100 MHz, is not small against the diode's slope of 48 to 53 mV an e-fold, so the linear step from x to current is rough. The same bench gives a stop rate of 2.8 to 3.7 million a second, while the transient bench counted 0.5 million a second with the channel's own noise on the design before the change (noise.rst), so the estimate leans high.
 
-The estimate covers one path to a false hold, the one in which noise holds the mirror current above the rise threshold for the persistence and so arms the latch. It takes for granted that stop alone never arms it, although stop rises about half a million times a second in the transient noise bench with the channel's own noise. The armstop bench checks that part: a wander of the baseline raises stop 25 times with rise low, through sharp drops and through slow falls that leave x near the stop threshold, and it counts every arm set and hold (row stop_arming). It found none at tt, ss_cold and ff_hot, and the arm latch's output stayed below 0.2 mV (signoff run, extracted core). A hold that the simulator makes and the circuit does not is kept out of the benches by their transient settings (convergence.rst).
+The estimate covers one path to a false hold, the one in which noise holds the mirror current above the rise threshold for the persistence and so arms the latch. It takes for granted that stop alone never arms it, although stop rises about half a million times a second in the transient noise bench with the channel's own noise. The armstop bench checks that part: a wander of the baseline raises stop 31 times with rise low, through sharp drops and through slow falls that leave x near the stop threshold, and it counts every arm set and hold (row stop_arming). It found none at tt, ss_cold and ff_hot, and the arm latch's output stayed below 0.2 mV (signoff run, extracted core). Its slow falls run at 3 mV/us, past the stop slope of 1.15 to 1.42 mV/us at every corner. A hold that the simulator makes and the circuit does not is kept out of the benches by their transient settings (convergence.rst).
 
 Droop
 -----
 
-Droop was run in tester mode with a 1500-clock hold, measured on vout over 100 us, from about 8 us into the hold, at each corner's own supply, at four held levels and three temperatures (``make droop-map``, extracted core, with the bench at reltol 1e-5 and steps of up to 20 ns before its move to 5 ns). The bench sets ngspice's gmin to 1e-18 S, because the default 1e-12 S on the hold node's junctions draws about 1.8 pA and was most of the earlier figure (failure note droop_gmin). The 100 us window resolves about 0.1 uV/us at the bench's tolerance, and the figures below are signed (negative is falling). The droop row measures over 10 us instead (``window`` of the bench, 10 us unless given), which resolves about 1 uV/us and serves both the 50 uV/us row and the 10 uV/us stretch row at a tenth of the run time.
+The droop map below ran on the design before the keep-alive and comparator change and was not run again (make droop-map); the droop row on the present design gives 0.1 uV/us or less at every corner and supply, the limit of its 10 us window. Droop was run in tester mode with a 1500-clock hold, measured on vout over 100 us, from about 8 us into the hold, at each corner's own supply, at four held levels and three temperatures (``make droop-map``, extracted core, with the bench at reltol 1e-5 and steps of up to 20 ns before its move to 5 ns). The bench sets ngspice's gmin to 1e-18 S, because the default 1e-12 S on the hold node's junctions draws about 1.8 pA and was most of the earlier figure (failure note droop_gmin). The 100 us window resolves about 0.1 uV/us at the bench's tolerance, and the figures below are signed (negative is falling). The droop row measures over 10 us instead (``window`` of the bench, 10 us unless given), which resolves about 1 uV/us and serves both the 50 uV/us row and the 10 uV/us stretch row at a tenth of the run time.
 
 .. list-table:: Droop in uV/us (droop bench, extracted core)
    :header-rows: 1
@@ -458,33 +458,33 @@ model/medhold_model.sv steps the loop 50 times a clock period, half a step off t
      - ss_cold
      - ff_hot
    * - gate Gm over 0.5 to 1.2 V
-     - 157.6 to 188.2 uS
-     - 168.5 to 186.8 uS
-     - 147.7 to 177.3 uS
+     - 157.7 to 188.2 uS
+     - 168.6 to 186.9 uS
+     - 147.8 to 177.4 uS
    * - gate offset Vos over 0.5 to 1.2 V
-     - -2.88 to 0.79 mV
-     - -1.76 to 2.31 mV
-     - -1.01 to -0.44 mV
+     - -2.86 to 0.80 mV
+     - -1.75 to 2.31 mV
+     - -1.00 to -0.41 mV
    * - gate Imax
      - 18.5 uA
      - 13.8 uA
      - 21.9 uA
    * - mirror ratio at rest, resting current
-     - 9.03, 20.7 nA
-     - 10.06, 21.6 nA
-     - 8.26, 19.8 nA
+     - 9.10, 32.8 nA
+     - 10.13, 34.2 nA
+     - 8.33, 31.1 nA
    * - mirror ratio at 5 uA
      - 9.92
      - 10.58
      - 9.37
    * - Ik
-     - 2.29 nA
-     - 2.15 nA
-     - 2.39 nA
+     - 3.60 nA
+     - 3.38 nA
+     - 3.73 nA
    * - Ch with the buffer's input
-     - 2.059 pF
-     - 2.304 pF
-     - 1.826 pF
+     - 2.061 pF
+     - 2.306 pF
+     - 1.829 pF
    * - leakage at 0.5 and 1.2 V
      - 0.000525, -0.000553 pA
      - 8.15e-05, -3.47e-06 pA
@@ -498,35 +498,35 @@ model/medhold_model.sv steps the loop 50 times a clock period, half a step off t
      - 18.3 ns
      - 13.9 ns
    * - rise threshold, delay
-     - 89.3 nA, 470 ns
-     - 79.2 nA, 558 ns
-     - 93.7 nA, 430 ns
+     - 100.0 nA, 478 ns
+     - 87.1 nA, 566 ns
+     - 107.1 nA, 436 ns
    * - stop threshold, delay
-     - 5.73 nA, 246 ns
-     - 5.16 nA, 294 ns
-     - 6.48 nA, 211 ns
+     - 8.14 nA, 220 ns
+     - 7.16 nA, 268 ns
+     - 9.30 nA, 186 ns
    * - latch delay, stop to ka
-     - 0.49 ns
+     - 0.50 ns
      - 0.71 ns
      - 0.32 ns
    * - charge step when ka falls
-     - -0.102 mV
-     - 0.001 mV
-     - -0.264 mV
+     - -0.070 mV
+     - 0.031 mV
+     - -0.211 mV
    * - arm slope, stop slope (rows arm_slope, stop_slope)
-     - 3.57, 0.80 mV/us
-     - 2.42, 0.71 mV/us
-     - 4.71, 0.87 mV/us
+     - 3.48, 1.30 mV/us
+     - 2.22, 1.15 mV/us
+     - 4.81, 1.42 mV/us
    * - model's held value, transistors' held value, 300 mV pulse
-     - 797.12, 797.85 mV
-     - 798.53, 799.26 mV
-     - 799.03, 799.68 mV
+     - 796.96, 797.80 mV
+     - 798.35, 799.21 mV
+     - 798.89, 799.64 mV
    * - difference (row model_agreement)
-     - -0.73 mV
-     - -0.74 mV
-     - -0.64 mV
+     - -0.84 mV
+     - -0.85 mV
+     - -0.76 mV
 
-The model's records run on the same block runs at each corner (``make model-runs``). The linearity run holds one pulse every 25 us at 70 amplitudes from 10 to 700 mV. The spectrum run takes 4 ms of pulses arriving at random at 30 kHz (seed 7), half of them a 450 mV line, a fifth a 120 mV line and the rest spread evenly from 20 to 300 mV, on 0.3 mV rms of CR-RC^4 shaper noise, and sorts each hold by the pulses that may own it. A hold shared by two pulses is a pile-up, and the pulses that find the channel busy are lost, so 57 to 58 percent of the pulses give a hold of their own at 30 kHz. Every run completed at every corner. Against the sweep of the transistors (signoff run at the earlier settings of reltol 1e-3 and 20 ns steps, extracted core), the model's pedestal lies within 0.9 mV at tt and 0.75 mV at ff_hot over the ten amplitudes of the sweep, and within 2.2 mV at ss_cold, where at 700 mV the transistors hold -5.27 mV and the model -3.11 mV. There the gate runs close to its largest current on the pulse's steepest part, and the model's clipped straight line is kinder than the gate's large-signal curve, which the block runs measure only at rest and at +0.3 V. The model's row is held at 300 mV, where it agrees within 0.75 mV at every corner.
+The model's records below (``make model-runs``) ran on the block runs of the design before the keep-alive and comparator change, and only model_noise was run again (section Noise and false holds). They run on the same block runs at each corner. The linearity run holds one pulse every 25 us at 70 amplitudes from 10 to 700 mV. The spectrum run takes 4 ms of pulses arriving at random at 30 kHz (seed 7), half of them a 450 mV line, a fifth a 120 mV line and the rest spread evenly from 20 to 300 mV, on 0.3 mV rms of CR-RC^4 shaper noise, and sorts each hold by the pulses that may own it. A hold shared by two pulses is a pile-up, and the pulses that find the channel busy are lost, so 57 to 58 percent of the pulses give a hold of their own at 30 kHz. Every run completed at every corner. Against the sweep of the transistors (signoff run at the earlier settings of reltol 1e-3 and 20 ns steps, extracted core), the model's pedestal lies within 0.9 mV at tt and 0.75 mV at ff_hot over the ten amplitudes of the sweep, and within 2.2 mV at ss_cold, where at 700 mV the transistors hold -5.27 mV and the model -3.11 mV. There the gate runs close to its largest current on the pulse's steepest part, and the model's clipped straight line is kinder than the gate's large-signal curve, which the block runs measure only at rest and at +0.3 V. The model's row is held at 300 mV, where it agrees within 0.75 mV at every corner.
 
 .. list-table:: Model records (model_linearity and model_spectrum benches)
    :header-rows: 1
@@ -563,7 +563,7 @@ The model's records run on the same block runs at each corner (``make model-runs
 Plots
 -----
 
-The plots are made by ``make plots`` (doc/plots.py) from the runs of ``make plots-runs``: the sweep at the three corners and the function bench at tt (extracted core), the model's linearity runs and the droop map.
+The plots were made on the design before the keep-alive and comparator change and were not made again. They are made by ``make plots`` (doc/plots.py) from the runs of ``make plots-runs``: the sweep at the three corners and the function bench at tt (extracted core), the model's linearity runs and the droop map.
 
 .. image:: plot_pedestal.png
 
@@ -584,7 +584,7 @@ Verification
    * - Check
      - What it runs
    * - signoff/medhold.toml
-     - every row above at its corners, and the faults tests/faults/buf_miller_cap_decimal.patch (buffer_stability), tests/faults/seq_discard_window_short.patch (sequencer_bench) and tests/faults/cmp_stop_sink_short.patch (stop_slope, a slip that moves a figure of the model bench through its block runs)
+     - every row above at its corners, and the faults tests/faults/buf_miller_cap_decimal.patch (buffer_stability), tests/faults/seq_discard_window_short.patch (sequencer_bench) tests/faults/cmp_stop_sink_short.patch (stop_slope, a slip that moves a figure of the model bench through its block runs) and tests/faults/cmp_rise_copy_on_stop.patch (stop_slope, one of the rise reference's 20 nA copies wired to the stop reference)
    * - signoff/core.toml
      - DRC, LVS and extraction of the drawn core, the row core_gm_ratio, and the layout fault tests/faults/layout_dummy_on_x.patch
    * - make test

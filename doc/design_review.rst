@@ -161,7 +161,7 @@ The first cut met every locked row at tt, ss_cold and ff_hot on the schematic. R
 Review of the drawn core
 ------------------------
 
-A clean clone ran CI green on the tree with its core drawn and extracted. Its waveforms, corners.rst and the datasheet were read, and the review found G1 to G8. G2, G4 and G8 concern the benches and are closed below. G1, G3, G5, G6 and G7 concern the loop's window at the fast cold crossing, the smallest pulse under mismatch and the input selector, and stay with the rows loop_stability_cold, loop_stability_mismatch and small_pulse_mismatch in signoff/pending.
+A clean clone ran CI green on the tree with its core drawn and extracted. Its waveforms, corners.rst and the datasheet were read, and the review found G1 to G8. G2, G4 and G8 concern the benches and are closed below. G1, G3, G6 and G7 concern the loop's window at the fast cold crossing and the smallest pulse under mismatch, and Z1 and Z2 a zero in series with Ch; they are taken up in the next section. G5, the input selector's disturbance of the shaper output, goes with the drawing of the whole channel.
 
 .. list-table::
    :header-rows: 1
@@ -187,3 +187,93 @@ A clean clone ran CI green on the tree with its core drawn and extracted. Its wa
      - any transient figure that rests on a latch's decision may be wrong
      - Every bench that decides a hold runs at reltol 1e-4 (droop 1e-5) with steps of at most 5 ns, and each was run again at a tenth of reltol and half the step: every figure moved by 0.2% of its limit or less and every decision stayed. A new bench raises stop 25 times with rise low at every corner and counts arm sets and holds. Failure note bench_arm_latch_step.
      - make convergence (convergence.rst), armstop bench (row stop_arming)
+
+Review of the loop's window
+---------------------------
+
+The loop's margin at ff, -40 C and 1.98 V, the mismatch samples there and the smallest pulse at ff_hot were taken up together, with the loop bench, the mc bench, the comparator bench and the model bench run on the drawn core for each candidate (corners.rst, Attempts on the drawn core, attempts 11 to 17). Two reviewers who had no part in the design read the specification, the plan and a description of the change, by hand calculation only: the first a keep-alive of four units with a 20:2 mirror (attempt 11), the second a keep-alive of two units (attempt 14). Their findings are V1 to V9, merged where both made them. The landed change, attempt 17, was chosen after both.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - The loop's margin rests on the resting mirror current and its mismatch: 44.3 degrees nominal at ff, -40 C and 1.98 V on the drawn core, 31.9 degrees in the worst of 20 samples, 13 under 45.
+     - fails loop_stability_cold and loop_stability_mismatch
+     - Keep-alive sink of two units on a reference diode of fourteen, about 1.6 times the earlier current (3.4 to 3.7 nA against 2.2 to 2.4 nA, model bench), so the mirror pole rises against the loop's unity gain. On the redrawn core: 47.5 degrees nominal (row loop_stability_cold met), worst sample 36.2 degrees with 6 under 45 (row open). Three units met both rows (45.6 degrees worst) but armed the latch on the channel's own noise at ss_cold (V4).
+     - rows loop_stability_cold and loop_stability_mismatch; corners.rst, crossing table
+   * - G3
+     - The 10 mV pulse was lost in 3 of 20 samples at ff_hot: the arm slope spread by 0.43 in ln, 0.30 of it from the rise stage's pair.
+     - fails small_pulse_mismatch
+     - Rise pair 4/1 um with 4/2 um loads (eight and four times the area), the reference's single devices made two-by-two series-parallel units, the rise reference at 9.1 nA a unit. 20 of 20 samples hold, within -11.89 to +4.96 mV.
+     - row small_pulse_mismatch
+   * - G6
+     - INL 2.995 mV and pedestal -5.27 mV at ss_cold on the drawn core, against the aims of 2.1 and 5 mV.
+     - margin
+     - Not changed by this work: the aims need a shorter loop lag at the 700 mV top, which the power row does not fund (Z1). The landed design gives a pedestal of -5.40 mV and an INL of 3.05 mV at ss_cold (signoff run, extracted core).
+     - sweep at ss_cold; corners.rst, Margins against the aims
+   * - G7
+     - 0.26 mV rms of shaper noise for one false hold a second at ss_cold, against an aim of 0.3 mV.
+     - margin against baseline noise
+     - Not met. A larger keep-alive current brings the rise threshold toward rest, so the arm slope at ss_cold falls: 2.22 mV/us landed against 2.42 before. The estimate at ss_cold is 0.227 mV (model_noise).
+     - model_noise at the three corners (make model-runs)
+   * - Z1
+     - A zero from a resistor in series with Ch adds Rz Ch to the loop's lag, and the 700 mV top at ss_cold is missed by about 9 mV more.
+     - fails pedestal
+     - No zero was built. The loop's margin came from the resting current instead.
+     - sweep at ss_cold, if a zero is ever built
+   * - Z2
+     - The model charges Ch with i/k and would not know Rz.
+     - fails model_agreement
+     - No element was added to the loop or the comparator's function. The keep-alive current, the thresholds and the comparator's delays are parameters that the model's block runs measure at each corner, so the model's equations stand.
+     - model bench, row model_agreement at the three corners
+   * - V1
+     - The hold node falls at Ik/Ch from the top until the keep-alive turns off. With four units (8.6 nA) that is 3.8 to 4.8 mV/us, and the 700 mV pedestal at ss_cold passes -8 mV for a delay of 0.7 us or more.
+     - fails pedestal at four units
+     - The landed keep-alive, about 1.6 times the earlier one, keeps Ik/Ch at 1.5 to 2.0 mV/us. Pedestal at ss_cold -5.40 mV on the drawn core (signoff run).
+     - sweep at ss_cold, row pedestal
+   * - V2
+     - The stop slope, (1 - q) Ik/Ch, comes close to the 10 mV pulse's fastest fall (4.57 mV/us) with four units: 3.78 mV/us at ff_hot in the model bench.
+     - a small pulse that never stops
+     - Landed stop slope 1.15 to 1.42 mV/us (model bench, ss_cold and ff_hot).
+     - row stop_slope; mc bench at ff_hot
+   * - V3
+     - The reference counts of the four-unit proposal gave a rise threshold of 1.24 times rest rather than the stated 1.8.
+     - a threshold at rest
+     - Each candidate's ratio was measured by the comparator bench rather than counted: 2.67 times rest at ss_cold landed (median of 40 samples).
+     - cmp bench, 40 samples
+   * - V4
+     - As the rise threshold approaches rest, its mismatch can put it at or below rest, and such a channel arms on baseline noise. With two keep-alive units the comparator bench at ss_cold gave 1.01 times rest in 1 of 40 samples (spread 0.385 in ln), against 1.53 at worst before the change.
+     - a fraction of channels holding noise at ss_cold
+     - Keep-alive at about 1.6 times rather than twice the earlier current, rise pair and reference chain enlarged, rise reference at 9.1 nA a unit: worst of 40 samples 1.50 times rest, spread 0.267 in ln, against 1.53 before the change. Attempt 13, whose own noise armed the latch at ss_cold, sat at 1.38. No row holds this figure; it is recorded here and in corners.rst.
+     - cmp bench at ss_cold, 40 samples (corners.rst)
+   * - V5
+     - The arm slope's window between noise and the smallest pulse is narrow, and its spread grows as R/(R - 1).
+     - lost small pulses or false holds
+     - Arm slope 2.22 mV/us at ss_cold and 4.81 mV/us at ff_hot (model bench); the small pulse holds in 20 of 20 samples at ff_hot. The rise persistence is designed at 400 ns; the model bench measures it at each corner (566 ns at ss_cold).
+     - row small_pulse_mismatch, row arm_slope, model_noise
+   * - V6
+     - The margin's spread comes from k at rest on one M2 unit, which a larger resting current does not cut.
+     - fails loop_stability_mismatch
+     - Open. A 20:2 mirror (attempt 11) added 3.8 fF of wiring on x and gave 39.8 degrees at worst. The row stays in signoff/pending with its best figure.
+     - row loop_stability_mismatch
+   * - V7
+     - The change was shown at one crossing only.
+     - margin elsewhere unknown
+     - The loop, comparator and function benches were run at every crossing on the redrawn core.
+     - corners.rst, crossing table
+   * - V8
+     - More charge could reach hold when ka falls, and more leakage in hold, if the switch or the sink stack grew.
+     - pedestal, droop
+     - One keep-alive switch of the earlier size under both sink units, with its middle node lifted as before. Droop 0.1 uV/us at every corner, the row's resolution (row droop); model_agreement -0.76 to -0.85 mV (signoff run).
+     - droop row, model bench
+   * - V9
+     - The model's comparator could arm on any crossing of the threshold, where the transistors need the persistence.
+     - false holds over-counted by the model
+     - Already in the model: rise is passed on only after risenow has lasted cmp_rise_delay, which the block runs measure at each corner.
+     - model bench, row model_agreement

@@ -49,8 +49,8 @@ DEVICES = [
     ("xpu",   "pfet",     0.42,  0.5,  1,    1,      "x",     "ka",    "vdd",   "pmirror"),
     ("xkl",   "pfet",     0.42,  0.5,  1,    1,      "kmid",  "ka",    "vdd",   "pmirror"),
     ("xrl",   "pfet",     0.42,  0.5,  1,    1,      "rmid",  "rsth",  "vdd",   "pmirror"),
-    ("xnkd",  "nfet",     1,     2,    10,   1,      "ibk",   "ibk",   "vss",   "nmirror"),
-    ("xnk",   "nfet",     1,     2,    1,    1,      "kmid",  "ibk",   "vss",   "nmirror"),
+    ("xnkd",  "nfet",     1,     2,    14,   1,      "ibk",   "ibk",   "vss",   "nmirror"),
+    ("xnk",   "nfet",     1,     2,    2,    1,      "kmid",  "ibk",   "vss",   "nmirror"),
     ("xc1",   "nfet",     4,     0.5,  1,    2,      "x",     "vref",  "c1",    "cascode"),
     ("xka",   "nfet",     0.42,  0.5,  1,    1,      "hold",  "ka",    "kmid",  "nmirror"),
     ("xr1",   "nfet",     0.42,  0.5,  1,    1,      "hold",  "rsth",  "rmid",  "nmirror"),
@@ -67,7 +67,7 @@ ROWS = {
     "nmisc": "xin xtz xnt0 xnt5 xo11 xfa0 xfa1 xo10 xo12 xtn",
     "nlong": "xnr0 xsn xni xnk00",
     "pmirror": "xkl xrl xpx05 xpx04 xpx xpu dummy:xm1 xm1/2 xm2 xm1/2 dummy:xm1",
-    "nmirror": "xr2 xr1 xka xnk xnkd",
+    "nmirror": "xr2 xr1 xka xnkd/2 xnk xnkd/2",
     "cascode": "xc1",
 }
 
