@@ -65,7 +65,7 @@ The figures below are from `signoff run signoff/medhold.toml` on the tree that c
 
 Every row of the specification is met at every corner, the transistor rows on the extracted core. The droop bench's 10 us window resolves about 1 uV/us, so its figures say only that droop is well below that. The droop map's 100 us window gave about -0.1 uV/us at 85 C on the design before the keep-alive change (doc/datasheet.rst). stop_arming, loop_stability_cold and small_pulse_mismatch, rows of the project's own, are met. loop_stability_mismatch is not, and signoff/pending carries it with its figure: the mirror ratio at rest rests on a single M2 unit whose mismatch moves the loop's margin as its square, and a keep-alive large enough to cover that spread brings the comparator's rise threshold close enough to rest that mismatch can put it there (doc/corners.rst, attempts 11 to 17). With its sequencer (28.8 uW from the flow, at the switching of a gate-level run) the channel draws 145.7 uW at tt. doc/datasheet.rst gives every figure with its run, the model's records, noise, droop against level and temperature, and overload, and doc/corners.rst the crossings of the specification's ranges and the margins against the aims.
 
-The run of both configurations took 14.0 minutes on 8 cores, of which the table rows took 11.2 minutes and the four faults 1.6 minutes. .ci/run on a clean clone with an empty HOME, tests included, took CI_MIN minutes on the same 8 cores, with the same figures. Each bench's time below is summed over its runs in that signoff run of signoff/medhold.toml, from the times of each run folder's first and last file, with eight runs sharing the 8 cores. ngspice runs on one thread, so for a deck it is close to CPU time. The model bench runs two block decks at a time, and the flow runs OpenROAD, so their figures are elapsed time.
+The run of both configurations took 14.0 minutes on 8 cores, of which the table rows took 11.2 minutes and the four faults 1.6 minutes. .ci/run on a clean clone with an empty HOME, tests included, took 13.0 minutes on the same 8 cores (exit 0, pytest 137 passed, sequencer bench 0 failures), with the same figures. Each bench's time below is summed over its runs in that signoff run of signoff/medhold.toml, from the times of each run folder's first and last file, with eight runs sharing the 8 cores. ngspice runs on one thread, so for a deck it is close to CPU time. The model bench runs two block decks at a time, and the flow runs OpenROAD, so their figures are elapsed time.
 
 | bench | runs | minutes |
 |---|---|---|
