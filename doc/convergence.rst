@@ -38,7 +38,7 @@ Every bench whose latch decides a hold runs its transient at the settings below.
 Results
 -------
 
-A figure is settled when the run at tighter settings moves it by less than 1% of its row's limit and every hold, pk and arm decision is the same. The runs below were made on the design before the keep-alive and comparator change (keep-alive of one unit on a ten-unit reference, rise reference five units on two copies), and ``make convergence`` was not run again on the present cells. All runs are on the extracted core with the other blocks from their schematics. The table gives each row's worst figure over the corners named, the largest change between the own and the tight run over those corners, and that change as a share of the limit.
+A figure is settled when the run at tighter settings moves it by less than 1% of its row's limit and every hold, pk and arm decision is the same. The table below is for the present cells (keep-alive of two units on a fourteen-unit reference, rise reference eleven units on five copies). The own settings are the signoff run's figures, and the tight ones come from the same benches at relscale 0.1 and stepscale 0.5, run as ``make convergence`` runs them; the noise bench was run at both settings. All runs are on the extracted core with the other blocks from their schematics. The table gives each row's worst figure over the corners named, the largest change between the own and the tight run over those corners, and that change as a share of the limit.
 
 .. list-table:: Own settings against tighter ones (make convergence)
    :header-rows: 1
@@ -50,19 +50,19 @@ A figure is settled when the run at tighter settings moves it by less than 1% of
      - Share of the limit
    * - function (func)
      - tt, ss_cold, ff_hot
-     - -2.147, -5.271, -2.046 mV
-     - 0.0007 mV
+     - -2.199, -5.385, -2.122 mV
+     - 0.0008 mV
      - 0.01%
    * - pedestal (sweep)
      - tt, ss_cold, ff_hot
-     - -2.290, -5.283, -2.014 mV
-     - 0.0005 mV
+     - -2.345, -5.397, -2.090 mV
+     - 0.0008 mV
      - 0.01%
    * - inl (sweep)
      - tt, ss_cold, ff_hot
-     - -1.481, 3.010, 0.349 mV
-     - 0.0009 mV
-     - 0.03%
+     - -1.467, 3.046, 0.371 mV
+     - 0.0002 mV
+     - 0.01%
    * - pileup (pileup)
      - tt, ss_cold, ff_hot
      - 0, 0, 0 mV
@@ -70,41 +70,43 @@ A figure is settled when the run at tighter settings moves it by less than 1% of
      - 0
    * - power (power)
      - tt
-     - 116.757 uW
+     - 116.900 uW
      - 0.002 uW
      - 0.001%
    * - droop, 85 C, 1.62 and 1.98 V (droop)
      - tt, ss_cold, ff_hot
      - 0.1 uV/us in all six
-     - 0.1 uV/us at ff_hot, 1.98 V
+     - 0.1 uV/us at ss_cold, 1.62 V
      - 0.2% (1% of the stretch row)
    * - pedestal_mismatch (mc, 300 mV, samples 1 to 8)
      - ss_cold
-     - -6.470 to 3.686 mV
-     - 0.0003 mV
-     - 0.002%
+     - -16.202 to 8.637 mV
+     - 0.0004 mV
+     - 0.003%
    * - small_pulse_mismatch (mc, 10 mV, samples 1 to 8)
      - ff_hot
-     - -1.928 to 0.323 mV, samples 3 and 7 hold nothing
-     - 0.0003 mV, the same two hold nothing
-     - 0.002%
+     - -11.893 to 4.962 mV, every sample holds
+     - 0.090 mV (sample 8), every sample holds
+     - 0.6%
    * - stop_arming (armstop)
      - tt, ss_cold, ff_hot
-     - 0 of 25 stop edges, arm at most 0.197 mV
-     - 0, arm within 0.0006 mV
+     - 0 of 31 stop edges, arm at most 0.196 mV
+     - 0, arm within 0.001 mV
      - 0
    * - model_agreement (model)
      - tt, ss_cold, ff_hot
-     - -0.733, -0.739, -0.642 mV
-     - 0.0011 mV
-     - 0.06%
+     - -0.844, -0.851, -0.756 mV
+     - 0.0042 mV
+     - 0.2%
    * - arm_slope, stop_slope (model)
      - tt, ss_cold, ff_hot
-     - 3.571, 2.423, 4.711 and 0.798, 0.707, 0.872 mV/us
+     - 3.480, 2.216, 4.814 and 1.303, 1.153, 1.417 mV/us
      - 0
      - 0
 
-The noise bench at ff_hot counted 19 stop edges in its 200 us of shaper noise and 103 with the channel's own noise added at its own settings, 19 and 102 at the tight ones, and no rise, pk or hold in either.
+The noise bench at ff_hot on the present cells counted 2 stop edges in its 200 us of shaper noise and 34 with the channel's own noise added, at its own settings and at the tight ones alike, and no rise, pk or hold in either. The tight mc run at ss_cold also ran the 10 mV pulse there (samples 1 to 8, -16.07 to 3.34 mV, every sample holds), which has no own-settings run to compare with. The largest change, 0.09 mV on a 10 mV pulse at ff_hot, is 0.6% of its row's limit, so every figure is settled by the rule above and every hold, pk and arm decision is the same.
+
+The earlier table of this check, on the cells before the keep-alive change, gave changes of 0.0011 mV or less for every held value and the same decisions; its noise bench at ff_hot counted 19 and 103 stop edges at the own settings and 19 and 102 at the tight ones.
 
 A first tight run at 0.4 of the step failed twice in the simulator, which is why the check uses half the step. The function bench at ff_hot stopped with "time reversal in Icarus Shim VPI", which d_cosim reports when ngspice rejects a step that the cosimulated sequencer has already taken, and the model bench's buffer deck stopped with "timestep too small" at the last point of its 1 us run at all three corners. Every other figure of that run lies within 0.0002 mV of the half-step run.
 

@@ -341,7 +341,7 @@ The sequencer's power is almost all clock: the tree and the 34 flip-flops' inter
 Noise and false holds
 ---------------------
 
-The channel's input-referred density at 159 kHz, the peak of the shaper's noise, was 27.4 nV/sqrt(Hz) at tt, 23.6 at ss_cold and 31.0 at ff_hot (noise_ac bench, extracted core; noise.rst), and the transient noise bench found no hold, pk or rise edge in 200 us of 0.3 mV rms shaper noise, with and without the channel's own white noise, at the three corners and three crossings. Both ran on the design before the keep-alive and comparator change and were not run again (make noise). 200 us can show no rate near one a second, so the false-hold rate is estimated from .noise by Rice's formula (model_noise bench, ``make model-runs``).
+The channel's input-referred density at 159 kHz, the peak of the shaper's noise, was 27.4 nV/sqrt(Hz) at tt, 23.6 at ss_cold and 31.0 at ff_hot (noise_ac bench, extracted core; noise.rst), and the transient noise bench found no hold, pk or rise edge in 200 us of 0.3 mV rms shaper noise, with and without the channel's own white noise, at the three corners and three crossings. Both ran on the design before the keep-alive and comparator change. On the present cells the transient noise bench was run at ff_hot only (convergence.rst): no hold, pk or rise edge, with 2 stop edges from the shaper's noise and 34 with the channel's own added; the noise_ac bench was not run again. 200 us can show no rate near one a second, so the false-hold rate is estimated from .noise by Rice's formula (model_noise bench, ``make model-runs``).
 
 The comparator watches x, whose voltage gives the current that the gate draws from the mirror. The bench takes the noise at x from .noise while the channel tracks at the baseline, the shaper's part through the loop's gain to x and the channel's own part, and turns it into mirror current with the diode's slope, which it finds from the comparator's two reference voltages at the operating point (48.3 to 53.1 mV an e-fold). A hold needs rise first, and rise must last for its persistence T, so the rate at which the current averaged over T rises through the rise threshold bounds the rate of false holds from above. Stop is crossed millions of times a second by the loop's own noise, which is why the latch is armed by rise alone.
 

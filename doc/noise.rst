@@ -3,7 +3,7 @@ Baseline noise
 
 The channel sees the shaper's noise on its 0.5 V baseline for as long as it tracks. A falling slope of 0.75 Ik/Ch is enough to raise stop, and shaper noise reaches it often. For that reason the latch is armed only by rise, which needs the mirror current to exceed about five times its resting value (the hold node rising at about 4 Ik/Ch) for about 400 ns. A hold therefore needs noise that first rises fast enough to arm the latch and then falls fast enough to raise stop. Two testbenches cover this. The noise bench runs the whole channel on a noisy baseline and counts holds, and the noise_ac bench gives the channel's own noise from .noise.
 
-The figures on this page were made on the design before the keep-alive and comparator change (keep-alive of one unit on a ten-unit reference, rise reference five units on two copies, rise pair 1/0.5 um), and the two benches were not run again on the present cells; the false-hold estimate of the present design is in the datasheet (Noise and false holds).
+The figures on this page were made on the design before the keep-alive and comparator change (keep-alive of one unit on a ten-unit reference, rise reference five units on two copies, rise pair 1/0.5 um), and the two benches were not run again on the present cells except the transient bench at ff_hot (no hold, pk or rise edge; 2 stop edges, 34 with the channel's own noise; convergence.rst); the false-hold estimate of the present design is in the datasheet (Noise and false holds).
 
 Both are run at tt, on the extracted core with the other blocks as schematics, by::
 

@@ -32,7 +32,7 @@ The hold loop is a rectifying current mirror with a dynamic keep-alive. While th
 
 ## Results
 
-The figures below are from `signoff run signoff/medhold.toml` on the tree that carries this README. medhold_core is simulated from its extracted layout (Magic, capacitance only), and the buffer, comparator, latch and bias from their schematics with junction areas and estimated wire loads. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). Rows marked schematic core repeat a bench on the core's schematic, which carries no wiring since the core is drawn (`signoff sim signoff/medhold.toml BENCH --schematic`). Every bench whose latch decides a hold runs at reltol 1e-4 with steps of at most 5 ns, and doc/convergence.rst shows that tighter settings move no figure by more than 0.2% of its limit.
+The figures below are from `signoff run signoff/medhold.toml` on the tree that carries this README. medhold_core is simulated from its extracted layout (Magic, capacitance only), and the buffer, comparator, latch and bias from their schematics with junction areas and estimated wire loads. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). Rows marked schematic core repeat a bench on the core's schematic, which carries no wiring since the core is drawn (`signoff sim signoff/medhold.toml BENCH --schematic`). Every bench whose latch decides a hold runs at reltol 1e-4 with steps of at most 5 ns, and doc/convergence.rst shows that tighter settings move no figure by more than 0.6% of its limit and change no hold decision, on these cells.
 
 | row | limit | tt | ss_cold | ff_hot | netlist | bench |
 |---|---|---|---|---|---|---|
