@@ -8,7 +8,7 @@ SEQ_SOURCES := rtl/medhold_seq_cosim.sv rtl/medhold_seq.sv
 
 .PHONY: all seq seq-bench layout layout-picture setup test run signoff noise flow model-params model-runs droop-map convergence mc-cold plots-runs plots clean
 
-all: seq layout $(BUILD)/noise/noise.pwl
+all: seq layout lef $(BUILD)/noise/noise.pwl
 
 seq: $(BUILD)/seq/medhold_seq_cosim.vvp
 
@@ -17,15 +17,36 @@ $(BUILD)/seq/medhold_seq_cosim.vvp: $(SEQ_SOURCES)
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -Wno-timescale -s medhold_seq_cosim -o $@ $(SEQ_SOURCES)
 
-layout: $(BUILD)/layout/medhold_core.gds
+BLOCKS := medhold_core medhold_buf medhold_cmp medhold_latch medhold_bias
 
-$(BUILD)/layout/medhold_core.gds: layout/medhold_core.py
+layout: $(BLOCKS:%=$(BUILD)/layout/%.gds) $(BUILD)/layout/medhold.gds
+
+# the channel draws its blocks again from their scripts
+$(BUILD)/layout/medhold.gds: $(BLOCKS:%=layout/%.py)
+
+$(BUILD)/layout/%.gds: layout/%.py layout/rows.py
 	@mkdir -p $(@D)
-	$(PYTHON_EXE) layout/medhold_core.py $@
+	$(PYTHON_EXE) layout/$*.py $@
 
-# the picture is committed; remake it after a change to the drawing
-layout-picture: layout/medhold_core.py
-	$(PYTHON_EXE) layout/medhold_core.py $(BUILD)/layout/medhold_core.gds --png doc/medhold_core_layout.png
+# the pictures are committed; remake them after a change to the drawing
+layout-picture: $(BLOCKS:%=doc/%_layout.png) doc/medhold_layout.png
+
+doc/%_layout.png: layout/%.py layout/rows.py
+	@mkdir -p $(BUILD)/layout
+	$(PYTHON_EXE) layout/$*.py $(BUILD)/layout/$*.gds --png $@
+
+doc/medhold_layout.png: $(BLOCKS:%=layout/%.py)
+
+# the channel's block abstract, written by magic from its gds
+.PHONY: lef
+lef: $(BUILD)/lef/medhold.lef
+
+$(BUILD)/lef/medhold.lef: $(BUILD)/layout/medhold.gds
+	@mkdir -p $(@D)
+	rm -f $@
+	LEF_GDS=$< LEF_CELL=medhold LEF_OUT=$@ magic -dnull -noconsole \
+		-rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/lef.tcl
+	@test -s $@ || { echo "lef: magic wrote no $@" >&2; exit 1; }
 
 # the bench prints its failures as a figure for signoff, so a nonzero count is an error only here
 seq-bench:
@@ -51,9 +72,10 @@ test: setup
 run: setup seq
 	$(SIGNOFF) sim signoff/medhold.toml func --corner tt
 
-signoff: setup seq layout
-	$(SIGNOFF) run signoff/medhold.toml
-	$(SIGNOFF) run signoff/core.toml
+CONFIGS := medhold core buf cmp latch bias channel
+
+signoff: setup seq layout lef
+	for config in $(CONFIGS); do $(SIGNOFF) run signoff/$$config.toml || exit 1; done
 
 noise: setup seq $(BUILD)/noise/noise.pwl
 	$(SIGNOFF) sim signoff/medhold.toml noise --corner tt

@@ -5,7 +5,7 @@ medhold_buf stability, slew and settling
 vdd vdd 0 {vdd}
 iibb ibb 0 2u
 vlev inp 0 dc 0.8
-xota vdd 0 inp inn out ibb medhold_buf_ota
+xota vdd 0 inp inn out ibb medhold_buf
 cadc out 0 1p
 cvfb out 0 0.15p
 lbreak out inn 1g
@@ -17,7 +17,7 @@ vddb vddb 0 {vdd}
 iibbb ibbb 0 2u
 vstep src 0 dc 1.2 ac 1 pwl(0 1.2 200n 1.2 210n 0 1.2u 0 1.21u 0.5 2.5u 0.5 2.51u 1.2 4u 1.2 4.01u 0.5 5.5u 0.5)
 rsrc src bin 1k
-xbuf vddb 0 bin bout ibbb medhold_buf
+xbuf vddb 0 bin bout bout ibbb medhold_buf
 cadcb bout 0 1p
 cvfbb bout 0 0.15p
 

@@ -10,7 +10,7 @@ vlevel vin 0 dc 0.5
 
 * channel blocks; reset and gate high close the loop with the latch held clear
 xcore vdd 0 vin vfb vtrk ka rsth hold x ibg ibk medhold_core
-xbuf vdd 0 hold vout ibb medhold_buf
+xbuf vdd 0 hold vout vout ibb medhold_buf
 xcmp vdd 0 x ibc rise stop medhold_cmp
 xlatch vdd 0 rise stop vreset vtrk pk ka rsth medhold_latch
 xbias vdd 0 ibias ibg ibb ibc ibk medhold_bias

@@ -63,8 +63,4 @@ xko0b kom kp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=
 xko0c ibk kp kon vdd sky130_fd_pr__pfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xko0d kon kp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
-* estimated wire loads
-cwi ibias vss 2f
-cwp kp vss 1f
-
 .ends

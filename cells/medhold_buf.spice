@@ -1,4 +1,4 @@
-.subckt medhold_buf_ota vdd vss inp inn out ibb
+.subckt medhold_buf vdd vss inp inn out ibb
 
 * bias mirror, 0.5 uA a finger
 xmpb ibb ibb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ long, so the ratios hold as the drains move
@@ -41,18 +41,4 @@ xmo out x vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=0.35 nf=7 ad=2.32 as=2.32 p
 xmz x vdd z vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 26 to 44 kohm over the corners
 xcc z out sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1 $ 0.30 pF, for 66 degrees or more at every corner
 
-* wire loads, estimated
-cwx x vss 3f
-cwa a vss 2f
-cwz z vss 2f
-cwtail tail vss 3f
-cwnt nt vss 2f
-cwns ns vss 2f
-cwdl dl vss 2f
-cwdr dr vss 2f
-cwref ref vss 2f
-.ends
-
-.subckt medhold_buf vdd vss in out ibb
-x1 vdd vss in out out ibb medhold_buf_ota
 .ends

@@ -92,13 +92,6 @@ xf2n r2 r1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42
 xf3p rise r2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
 xf3n rise r2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
-* estimated wire loads
-cwx x vss 1f
-cwr vrise vss 1f
-cws vstop vss 1f
-cwn nbias vss 1f
-cwrd rd vss 1f
-
 .ends
 
 .subckt medhold_cmp_stage vdd vss ina inb nbias out params: wp=1 lp=0.5 wl=2 ll=1
@@ -124,12 +117,5 @@ xpi1 o3 o2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26
 xni1 o3 o2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xpi2 out o3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
 xni2 out o3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-
-* estimated wire loads
-cwa oa vss 0.5f
-cwb ob vss 0.5f
-cwt tail vss 0.5f
-cw2 o2 vss 0.5f
-cw3 o3 vss 0.5f
 
 .ends

@@ -3,12 +3,19 @@
 * input selector: vsel follows vin while trk is high, sits at vss while it is low
 * lvt pass devices: standard ones are both nearly off near 0.85 v at 1.62 v, slow and cold,
 * where they put a pole near 2 mhz into gm; these stay under 7 kohm over 0.5 to 1.2 v
-xtn vin trk vsel vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xtn vin trkd vsel vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xtp vin trkb vsel vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xtz vsel trkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-* small inverter for trkb, it drives three gates
-xin trkb trk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xip trkb trk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
+* weak pull-down: it overlaps the pass devices on every edge, and its current then flows
+* from the shaper; vsel falls in 0.1 to 0.5 us at the start of a hold, which nothing awaits
+xtz vsel trkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.12 ad=0.12 ps=1.42 pd=1.42
+
+* slow drivers for the pass devices
+* the pass devices' channel charge leaves through the shaper's 1 kohm: edges of a few ns
+* instead of the sequencer's 0.1 ns keep the kick on vin near 10 mv as trk falls
+xin trkb trk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xip trkb trk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xdn trkd trkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xdp trkd trkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * bias: medhold_bias sinks 2 ua from this pmos diode
 * 2/2 units: vov 0.25 v keeps the tail ratio accurate and leaves 0.5 v for the tail's vsd

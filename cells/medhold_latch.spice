@@ -33,15 +33,6 @@ xoka vdd vss pkq ka medhold_latch_invbig
 xires vdd vss reset resetb medhold_latch_inv
 xrst vdd vss resetb gate rsth medhold_latch_nor2
 
-* estimated wire loads
-cw1 stopb vss 0.5f
-cw2 armb vss 0.5f
-cw3 pkq vss 0.5f
-cw4 pkb vss 0.5f
-cw5 window vss 0.5f
-cw6 armd1 vss 0.5f
-cw7 armdb vss 0.5f
-
 .ends
 
 .subckt medhold_latch_inv vdd vss a y

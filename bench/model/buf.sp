@@ -17,7 +17,7 @@ rlk ibk 0 1meg
 * input level plus a 10 mV step at 200 ns
 vlevel base 0 0.85
 vstep in base pwl(0 0 200n 0 201n 10m)
-xbuf vdd 0 in out ibb medhold_buf
+xbuf vdd 0 in out out ibb medhold_buf
 * adc sampling capacitance and wiring
 cout out 0 1.02p
 

@@ -15,7 +15,7 @@ xcore vdd 0 vin vfb trk ka rsth hold x ibg ibk medhold_core
 vtrk trk 0 {vdd}
 vka ka 0 {vdd}
 vrst rsth 0 0
-xbuf vdd 0 hold vout ibb medhold_buf
+xbuf vdd 0 hold vout vout ibb medhold_buf
 * adc sampling capacitance and wiring
 cout vout 0 1.02p
 

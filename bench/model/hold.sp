@@ -19,7 +19,7 @@ vtrk trk 0 0
 vka ka 0 0
 vrst rsth 0 0
 vhold hold 0 0.85 ac 1
-xbuf vdd 0 hold vout ibb medhold_buf
+xbuf vdd 0 hold vout vout ibb medhold_buf
 cout vout 0 1.02p
 
 .control

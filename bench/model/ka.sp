@@ -18,7 +18,7 @@ xbias vdd 0 ibias ibg ibb ibc ibk medhold_bias
 vsrc src 0 0.85
 rsrc src vin 1k
 xcore vdd 0 vin vout gate ka rsth hold x ibg ibk medhold_core
-xbuf vdd 0 hold vout ibb medhold_buf
+xbuf vdd 0 hold vout vout ibb medhold_buf
 * the comparator loads x, and the latch takes rise and stop from the sources below
 xcmp vdd 0 x ibc risecmp stopcmp medhold_cmp
 cout vout 0 1.02p
