@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import argparse
 import os
 
 import klayout.db as db
@@ -9,7 +8,7 @@ from medhold_buf import Buffer
 from medhold_cmp import Comparator
 from medhold_core import Core
 from medhold_latch import Latch
-from rows import LAYERS, PIN, TEXT, render
+from rows import LAYERS, label, main
 
 PORTS = "vdd vss vin vout ibias gate reset pk stop".split()
 
@@ -51,6 +50,8 @@ TRACKS = [
 
 
 class Channel:
+    NAME = "medhold"
+
     def __init__(self):
         self.blocks = {}
         for cls in (Core, Comparator, Latch, Buffer, Bias):
@@ -329,24 +330,10 @@ class Channel:
         for layer, box in self.cuts:
             top.shapes(layout.layer(*LAYERS[layer])).insert(box)
         for layer, net, x, y in self.labels:
-            top.shapes(layout.layer(*TEXT[layer])).insert(db.Text(net, db.Trans(x, y)))
-            top.shapes(layout.layer(*PIN[layer])).insert(db.Box(x - 150, y - 150, x + 150, y + 150))
-            top.shapes(layout.layer(*PIN[layer])).insert(db.Text(net, db.Trans(x, y)))
+            label(layout, top, layer, net, x, y)
         os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
         layout.write(path)
 
 
-def main():
-    parser = argparse.ArgumentParser(description="draw the medhold channel")
-    parser.add_argument("gds")
-    parser.add_argument("--png", help="also write a picture of the layout")
-    args = parser.parse_args()
-    channel = Channel()
-    channel.build()
-    channel.write(args.gds)
-    if args.png:
-        render(args.gds, args.png)
-
-
 if __name__ == "__main__":
-    main()
+    main(Channel)

@@ -737,10 +737,15 @@ class Block:
                 region.insert(shape)
             cell.shapes(index).insert(region.merged() if name in ("nwell", "nsdm", "psdm", "lvtn", "npc") else region)
         for layer, net, x, y in self.shapes.texts:
-            cell.shapes(layout.layer(*TEXT[layer])).insert(db.Text(net, db.Trans(x, y)))
-            cell.shapes(layout.layer(*PIN[layer])).insert(db.Box(x - 150, y - 150, x + 150, y + 150))
-            cell.shapes(layout.layer(*PIN[layer])).insert(db.Text(net, db.Trans(x, y)))
+            label(layout, cell, layer, net, x, y)
         return cell
+
+
+def label(layout, cell, layer, net, x, y):
+    """A port's text and pin box on its metal."""
+    cell.shapes(layout.layer(*TEXT[layer])).insert(db.Text(net, db.Trans(x, y)))
+    cell.shapes(layout.layer(*PIN[layer])).insert(db.Box(x - 150, y - 150, x + 150, y + 150))
+    cell.shapes(layout.layer(*PIN[layer])).insert(db.Text(net, db.Trans(x, y)))
 
 
 def render(gds, png):
