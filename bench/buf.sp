@@ -1,6 +1,9 @@
 medhold_buf stability, slew and settling
 .include cells/medhold_buf.spice
 
+* the default solver: with KLU, which the channel's decks use, this deck ran four times longer
+.options sparse
+
 * open loop, broken at inn
 vdd vdd 0 {vdd}
 iibb ibb 0 2u
@@ -96,6 +99,9 @@ end
 
 * reset to 0 V, then 0.5 to 1.2 V and back
 alter vstep dc = 1.2
+* the loop-gain copy's 1 F break capacitor made the transient stiff (300 s at ff_hot);
+* at 1 fF that copy is an idle follower and the step figures move by under 0.1 %
+alter cbreak = 1e-15
 tran 2n 5.5u
 let t20u = 0
 let t80u = 0

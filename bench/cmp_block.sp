@@ -25,7 +25,8 @@ xiwin vdd 0 stop vdd armfall medhold_latch_nand2
 .control
 set num_threads=1
 save x rise stop i(vhold)
-dc isx 0 200n 0.05n
+* 0.2 na steps, which the measures interpolate: the thresholds lie near 100 na and 8 na
+dc isx 0 200n 0.2n
 
 * a measure that fails leaves -1, so the ratios print negative
 let x_rest = -1

@@ -38,7 +38,7 @@ Every bench whose latch decides a hold runs its transient at the settings below.
 Results
 -------
 
-A figure is settled when the run at tighter settings moves it by less than 1% of its row's limit and every hold, pk and arm decision is the same. The table below is for the present cells (keep-alive of two units on a fourteen-unit reference, rise reference eleven units on five copies). The own settings are the signoff run's figures, and the tight ones come from the same benches at relscale 0.1 and stepscale 0.5, run as ``make convergence`` runs them; the noise bench was run at both settings. All runs are on the extracted core with the other blocks from their schematics. The table gives each row's worst figure over the corners named, the largest change between the own and the tight run over those corners, and that change as a share of the limit.
+A figure is settled when the run at tighter settings moves it by less than 1% of its row's limit and every hold, pk and arm decision is the same. The table below is for the cells before the input selector's change and before the buffer, comparator, latch and bias were drawn (keep-alive of two units on a fourteen-unit reference, rise reference eleven units on five copies); section On the drawn channel gives the check on the present cells. The own settings are the signoff run's figures, and the tight ones come from the same benches at relscale 0.1 and stepscale 0.5, run as ``make convergence`` runs them; the noise bench was run at both settings. All runs are on the extracted core with the other blocks from their schematics. The table gives each row's worst figure over the corners named, the largest change between the own and the tight run over those corners, and that change as a share of the limit.
 
 .. list-table:: Own settings against tighter ones (make convergence)
    :header-rows: 1
@@ -109,6 +109,24 @@ The noise bench at ff_hot on the present cells counted 2 stop edges in its 200 u
 The earlier table of this check, on the cells before the keep-alive change, gave changes of 0.0011 mV or less for every held value and the same decisions; its noise bench at ff_hot counted 19 and 103 stop edges at the own settings and 19 and 102 at the tight ones.
 
 A first tight run at 0.4 of the step failed twice in the simulator, which is why the check uses half the step. The function bench at ff_hot stopped with "time reversal in Icarus Shim VPI", which d_cosim reports when ngspice rejects a step that the cosimulated sequencer has already taken, and the model bench's buffer deck stopped with "timestep too small" at the last point of its 1 us run at all three corners. Every other figure of that run lies within 0.0002 mV of the half-step run.
+
+On the drawn channel
+--------------------
+
+The present cells, with every block drawn and extracted, the input selector's slow drivers and the KLU solver, were checked on the benches that decide holds in CI's rows, at relscale 0.1 and stepscale 0.5:
+
+::
+
+   signoff sim signoff/medhold.toml func sweep armstop pileup --corner tt,ss_cold,ff_hot --samples 0 --at relscale=0.1 --at stepscale=0.5 -j 8
+   signoff sim signoff/medhold.toml mc --corner ff_hot --at a1=0.01 --samples 8 --at relscale=0.1 --at stepscale=0.5 -j 8
+
+Each figure that a bench prints was compared with the same figure of the signoff run of signoff/medhold.toml on the same tree.
+
+- func at tt and ff_hot, sweep, pileup and armstop at the three corners: every hold, pk, arm set and false set is the same. The largest change of a held value or pedestal is 0.0017 mV (sweep, ss_cold), of a row's worst figure 0.0009 mV (pedestal, ss_cold), 0.01 % of its limit, and of the arm latch's peak in armstop 0.0063 mV (0.3475 against 0.3412 mV, ss_cold).
+- mc, 10 mV at ff_hot, samples 1 to 8: sample 7 holds nothing at both settings, and the other seven hold within 0.0010 mV of their signoff figures.
+- func at ss_cold: at the tight settings ngspice printed two errors "time reversal in Icarus Shim VPI" at 71.5 us, which d_cosim reports when ngspice rejects a step that the cosimulated sequencer has already taken, and signoff counts the run as failed. The same happened at stepscale 0.45. The transient ran on to its end at 150 us; bench/post.py, run by hand on that run's waveforms, finds the same six holds at the same clock edges and its held values within 0.0018 mV of the signoff run's. That reading is outside signoff.
+
+Not run again on the present cells: power, droop, the model bench, the noise bench and the 300 mV mc at ss_cold, which section Results covers on the earlier cells, and the kick bench, whose settings (reltol 1e-4, steps of at most 2 ns) are fixed in its deck and were not tightened.
 
 Against the old settings
 ------------------------

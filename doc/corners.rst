@@ -662,3 +662,34 @@ The loop's margin at ff, -40 C and 1.98 V is the nominal figure and the worst of
 Attempt 11 also added 3.8 fF of drawn wiring to x (11.7 fF against 7.9 fF), because the mirror's row doubled in length. Attempts 12 and 13 meet both loop rows and attempt 13 the small pulse row too, but the arm slope at ss_cold falls to about 1 mV/us and the channel's own noise arms the latch there (failure note keepalive_arm_threshold_cold). Attempt 14 keeps the arm slope but leaves the rise threshold at 1.01 times rest in one of 40 samples at ss_cold; such a channel would arm on baseline noise. Attempt 15 cuts the rise ratio's spread from 0.385 to 0.256 in ln. Attempt 16 lowers the keep-alive to about 1.6 times the earlier one (3.4 to 3.7 nA in the model bench's block runs, against 2.2 to 2.4 nA), and attempt 17 raises the rise reference by a tenth, so that the lowest of 40 samples keeps its threshold at 1.50 times rest, against 1.53 before the change and 1.38 in attempt 13, whose own noise armed the latch. In the 10 mV samples that hold furthest from zero (-12.06 mV in attempt 16, -11.89 mV in 17, sample 6 both times) the loop rests 11.4 mV below the input before the pulse arrives, the offset of that sample's gate and buffer (waveforms read).
 
 The three loop rows and the rise threshold's distance from rest pull against one another through the keep-alive current: the loop's margin grows by about 16 degrees for each doubling of Ik, while the arm slope (R - 1) Ik/Ch has to stay within about 2 to 5 mV/us over the corners, so R falls toward 1 as Ik rises, and the spread of ln R then reaches rest. That spread is 0.26 at best here; by the decomposition above, what the larger pair and loads leave is mostly M2 and the reference chain, which was not measured again for attempts 16 and 17. The landed attempt 17 meets loop_stability_cold and small_pulse_mismatch. loop_stability_mismatch stays open with 36.2 degrees in the worst sample. Meeting it without the rest-arming tail needs the rise threshold referred to the channel's own resting current, for example x sampled at rest, which was not attempted.
+
+Attempts with every block drawn
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the buffer, comparator, latch and bias drawn and extracted as well as the core, the signoff run of signoff/medhold.toml (before the change to the KLU solver) held the 10 mV pulse at ff_hot in 18 of 20 samples: samples 7 and 20 hold nothing. With the comparator from its schematic the same row held 20 of 20 (attempt 17 above). The extracted netlists draw their mismatch from other devices in another order (the rise pair and the loads stand as two fingers each, and the dummies draw too), so sample 7 of one run is not sample 7 of the other; what the two runs share is the spread.
+
+The 20 run folders of that run were run again with ngspice's start-up file from signoff (without it, in ngspice's default compatibility mode, sample 7 does hold), saving x, the rise reference and the rise stage's output. Before the pulse, x rests 60.7 to 101.4 mV above the rise reference (mean 76.9 mV, standard deviation 11.9 mV). The two samples that fail rest highest but one: sample 7 at 101.4 mV, where the pulse takes x only 2.7 mV past the reference and rise never asserts, and sample 20 at 93.0 mV, where x passes by 9.2 mV and rise lasts 0.17 us, short of its persistence. Sample 8 rests at 91.2 mV and holds, with rise lasting 0.48 us. The spread of the resting level is the spread of the resting current through the single M2 unit and the keep-alive, the same spread that holds loop_stability_mismatch open.
+
+Attempts 18 to 20 were run on copies of those run folders with the comparator's extracted netlist edited by hand, at ff_hot with a1 = 0.01 and at ss_cold to 9.5 us, where the resting level was read at 9.4 us for the 40 samples of the pedestal_mismatch row. At ss_cold the resting level of the landed cells lies 37.3 to 83.5 mV above the rise reference (mean 55.0 mV, standard deviation 10.4 mV).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Small pulse, ff_hot
+     - Rest above the rise reference at ss_cold, least and mean of 40
+   * - 18
+     - the eleven rise reference diodes 1.4255 um wide instead of 1.12 um, as fourteen units would be
+     - samples 7 and 20 still hold nothing; the resting level moved 2.3 mV at ff_hot
+     - 40.4 and 57.8 mV: it moved away from rest, not toward it (cause not found; the width is not a stand-in for more units in these models)
+   * - 19
+     - the persistence halved: the filter's MIM 4.45 um square instead of 6.3 um
+     - samples 7 and 20 still hold nothing: rise never asserts in 7 and lasts 0.17 us in 20
+     - not changed (DC)
+   * - 20
+     - fourteen rise reference units instead of eleven, the three added after the comparator's other devices
+     - 20 of 20, -5.35 to 3.76 mV; the resting level 41.5 to 83.0 mV above the reference, mean 61.2 mV
+     - 16.9 and 42.4 mV
+
+Attempt 20 meets the row at ff_hot, but at ss_cold it brings the rise threshold within 16.9 mV of rest in one sample of 40, where the landed cells keep 37.3 mV, and the false-hold estimate at ss_cold already misses its aim with the landed threshold (datasheet, section Noise and false holds). The channel's own noise at x is 29 to 36 mV rms, so such a sample would arm on noise. It was not landed. small_pulse_mismatch stays open in signoff/pending with the landed figure. Both mismatch rows need the resting current's spread cut, or the rise threshold referred to the channel's own resting current, as the section above says.

@@ -20,33 +20,47 @@ medhold captures the peak of positive 2 us semigaussian (CR-RC^4) shaper pulses 
 Pins
 ----
 
+The channel is drawn as one macro, medhold, 217.6 by 140.3 um (layout/medhold.py, LEF by Magic in build/lef/medhold.lef). Its pins are met2, on the left edge (vdd, vss, gate, reset, pk, stop, ibias) and the right edge (vout, vin). Loads are the imaginary part of each pin's current at 1 MHz on the whole extracted channel (``signoff sim signoff/channel.toml pins --corner tt,ss_cold,ff_hot``). The disturbance of vin is from the kick bench in the signoff run of signoff/medhold.toml, every block extracted (row input_kick), and its duration from that run's ff_hot folder run again with vin written out. The buffer's drive is from the buf bench (``signoff sim signoff/medhold.toml buf``, extracted buffer).
+
 .. list-table::
    :header-rows: 1
 
    * - Pin
      - Direction
-     - Description
+     - Level
+     - Load or drive
    * - vdd, vss
      - supply
      - 1.62 to 1.98 V
+     - 117.3 uW at tt for the channel (row power)
    * - vin
      - in
      - shaper output, 0.5 V baseline, pulses up to 1.2 V, driven through the shaper's output resistance (1 kohm in every testbench)
+     - 277, 345 and 274 fF at tt, ss_cold and ff_hot while tracking; 25 fF while holding. As gate falls the input selector kicks vin by at most 4.6, 3.2 and 8.3 mV (limit 20 mV), back within 1 mV in 3 ns at ff_hot; as gate rises it dips vin by up to 160, 99 and 222 mV, back within 1 mV in 5 ns at ff_hot. A shaper output shared with other circuits sees both.
    * - vout
      - out
-     - held value for the ADC, loaded by its 1 pF sampling capacitance
+     - held value for the ADC, 0.5 to 1.2 V
+     - drives the ADC's 1 pF: slew 3.8 to 6.2 V/us, settling to 1 mV in 184 to 217 ns, static follow error 1.8 to 4.4 mV over 0.5 to 1.2 V (counted in the pedestal)
    * - ibias
      - in
+     - 0.53 V at ff_hot to 0.67 V at ss_cold
      - 2 uA bias current into an NMOS diode
-   * - gate, reset
+   * - gate
      - in
-     - from the sequencer, 1.8 V CMOS through kit buffer cells
+     - 1.8 V CMOS from the sequencer through a kit buffer cell
+     - 41 fF; high tracks, low holds
+   * - reset
+     - in
+     - 1.8 V CMOS from the sequencer through a kit buffer cell
+     - 63 fF
    * - pk
      - out
-     - peak latched, to the sequencer
+     - 1.8 V CMOS
+     - peak latched, to the sequencer; the benches load it with the kit's buf_1
    * - stop
      - out
-     - the comparator's stop flag, to the sequencer's stop time-out
+     - 1.8 V CMOS
+     - the comparator's stop flag, to the sequencer's stop time-out; loaded as pk
 
 The sequencer (rtl/medhold_seq.sv) has these ports:
 
@@ -113,9 +127,9 @@ hold rises on the third clock edge after pk. The dead time of one event is 14 us
 Performance
 -----------
 
-The rows below are the specification's and the project's own, as signoff/medhold.toml holds them. Unless noted they come from ``signoff run signoff/medhold.toml``, in which medhold_core is simulated from its extracted layout (Magic, capacitance only) and the buffer, comparator, latch and bias from their schematics with junction areas and estimated wire loads. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). The model rows run the real-number model on parameters that the same run measures on those netlists, and the sequencer rows run Icarus and the stock OpenROAD flow.
+The rows below are the specification's and the project's own, as signoff/medhold.toml holds them. Unless noted they come from ``signoff run signoff/medhold.toml``, in which every block (medhold_core, medhold_buf, medhold_cmp, medhold_latch and medhold_bias) is simulated from its extracted layout (Magic, capacitance only), without the wiring between the blocks, and the kit's buffer cells at the logic boundary from the kit's netlists. signoff/channel.toml simulates the whole extracted channel in its row channel_hold (-2.22, -0.81 and -0.41 mV at tt, ss_cold and ff_hot, signoff run signoff/channel.toml). The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). The model rows run the real-number model on parameters that the same run measures on those netlists, and the sequencer rows run Icarus and the stock OpenROAD flow.
 
-.. list-table:: Rows (signoff run signoff/medhold.toml)
+.. list-table:: Rows (signoff run signoff/medhold.toml, every block extracted)
    :header-rows: 1
 
    * - Row
@@ -127,103 +141,103 @@ The rows below are the specification's and the project's own, as signoff/medhold
      - Bench
    * - function_tt, held minus peak, worst
      - ±8 mV
-     - -2.20 mV
+     - -2.25 mV
      - 
      - 
-     - extracted core
+     - extracted
      - func
    * - function, held minus peak, worst
      - ±8 mV
+     - -2.25 mV
+     - -5.54 mV
      - -2.20 mV
-     - -5.39 mV
-     - -2.12 mV
-     - extracted core
+     - extracted
      - func
    * - pedestal, 10 to 700 mV, worst
      - ±8 mV
-     - -2.35 mV
-     - -5.40 mV
-     - -2.09 mV
-     - extracted core
+     - -2.40 mV
+     - -5.56 mV
+     - -2.16 mV
+     - extracted
      - sweep
-   * - inl, endpoint fit, worst
+   * - inl, endpoint fit
      - ±3.5 mV
-     - -1.47 mV
-     - 3.05 mV
-     - 0.37 mV
-     - extracted core
+     - -1.45 mV
+     - 3.07 mV
+     - 0.38 mV
+     - extracted
      - sweep
-   * - pedestal_mismatch, share of 40 samples within 15 mV, 300 mV
+   * - pedestal_mismatch, share within 15 mV
      - at least 0.95
      - 
-     - 0.975 (39 of 40)
+     - 1.0 (40 of 40, -8.88 to 7.47 mV)
      - 
-     - extracted core
+     - extracted
      - mc
    * - droop at 85 C, 1.62 and 1.98 V
      - 50 uV/us
      - 0.1, 0.1 uV/us
      - 0.1, 0.1 uV/us
      - 0.1, 0.1 uV/us
-     - extracted core
+     - extracted
      - droop
    * - pileup shift
      - 1 mV
      - 0.00 mV
      - 0.00 mV
      - 0.00 mV
-     - extracted core
+     - extracted
      - pileup
    * - power, worst of tracking, holding and a 700 mV event
      - 160 uW
-     - 116.9 uW
+     - 117.3 uW
      - 
      - 
-     - extracted core
+     - extracted
      - power
    * - loop_stability, phase margin
      - at least 45 deg
-     - 53.7 deg
-     - 55.7 deg
-     - 54.8 deg
-     - extracted core
+     - 52.6 deg
+     - 54.5 deg
+     - 54.3 deg
+     - extracted
      - loop
    * - buffer_stability, phase margin
      - at least 60 deg
-     - 80.9 deg
-     - 96.9 deg
-     - 69.8 deg
-     - schematic
+     - 72.7 deg
+     - 88.2 deg
+     - 61.4 deg
+     - extracted
      - buf
    * - model_agreement, model's held value minus the transistors', 300 mV
      - ±2 mV
-     - -0.84 mV
-     - -0.85 mV
-     - -0.76 mV
-     - model and extracted core
+     - -0.91 mV
+     - -0.89 mV
+     - -0.86 mV
+     - model and extracted
      - model
    * - arm_slope, hold node's slope at which rise arms
      - 0 to 9.25 mV/us
-     - 3.48 mV/us
+     - 3.49 mV/us
      - 2.22 mV/us
-     - 4.81 mV/us
-     - block runs, extracted core
+     - 4.88 mV/us
+     - block runs, extracted
      - model
    * - stop_slope, hold node's falling slope at which stop rises
      - 0 to 4.6 mV/us
      - 1.30 mV/us
      - 1.15 mV/us
-     - 1.42 mV/us
-     - block runs, extracted core
+     - 1.43 mV/us
+     - block runs, extracted
      - model
    * - sequencer_bench, failures
      - 0
-     - 0 (of 321 checks)
+     - 0 of 321 checks
      - 
      - 
      - RTL and model
      - seq
-   * - sequencer_slack, worst setup or hold, slow and fast, 5% derate
+   * - sequencer_slack, slow and fast corners, 5% derate
      - at least 0 ns
      - 0.145 ns
      - 
@@ -242,52 +256,58 @@ The rows below are the specification's and the project's own, as signoff/medhold
      - 0
      - 0
      - 0
-     - extracted core
+     - extracted
      - armstop
+   * - input_kick, shaper output disturbed as gate falls, worst of 0.5, 0.85, 1.2 V
+     - 20 mV
+     - 4.55 mV
+     - 3.21 mV
+     - 8.30 mV
+     - extracted
+     - kick
    * - loop_stability_cold (ff, -40 C, 1.98 V)
      - at least 45 deg
      - 
      - 
-     - 47.5 deg
-     - extracted core
+     - 46.4 deg
+     - extracted
      - loop
    * - loop_stability_mismatch (same crossing, 20 samples)
      - at least 45 deg
      - 
      - 
-     - worst 36.2 deg, 6 below, open
-     - extracted core
+     - worst 30.5 deg, 9 below, open
+     - extracted
      - loop
-   * - small_pulse_mismatch (10 mV at ff_hot, 20 samples)
+   * - small_pulse_mismatch (10 mV, 20 samples)
      - ±15 mV
      - 
      - 
-     - 20 of 20 hold, -11.89 to 4.96 mV
-     - extracted core
+     - 18 of 20 hold, -5.28 to 3.67 mV, open
+     - extracted
      - mc
    * - pedestal_typical_stretch
      - ±3 mV
-     - -2.35 mV
+     - -2.40 mV
      - 
      - 
-     - extracted core
+     - extracted
      - sweep
    * - droop_stretch
      - 10 uV/us
-     - 0.1, 0.1 uV/us
-     - 0.1, 0.1 uV/us
-     - 0.1, 0.1 uV/us
-     - extracted core
+     - 0.1 uV/us
+     - 0.1 uV/us
+     - 0.1 uV/us
+     - extracted
      - droop
 
-Every row of the specification is met at every corner. The droop row's 10 us window resolves about 1 uV/us, so its figures say only that droop lies well below that (section Droop). Every bench whose latch decides a hold runs at reltol 1e-4 with steps of at most 5 ns (convergence.rst). The rows stop_arming, loop_stability_cold and small_pulse_mismatch, of the project's own, are met. One row of the project's own stays open with its figure in signoff/pending: the loop's margin under mismatch at its worst crossing (section Mismatch).
-
-The crossings of the specification's ranges (ss at -40 C and 1.98 V, ss at 85 C and 1.62 V, ff at 85 C and 1.62 V, ff at -40 C at both supplies, tt at both temperature ends, passives against transistors) were run once for each block outside CI; corners.rst gives their tables. No crossing misses a row. The loop's margin is lowest at ff, -40 C and 1.98 V, 47.5 degrees on the extracted core (row loop_stability_cold).
+Every row of the specification is met at every corner on the extracted blocks. The droop row's 10 us window resolves about 1 uV/us, so its figures say only that droop lies well below that (section Droop). Every bench whose latch decides a hold runs at reltol 1e-4 with steps of at most 5 ns (convergence.rst). The rows stop_arming, loop_stability_cold and input_kick, of the project's own, are met. Two rows of the project's own stay open with their figures in signoff/pending, both set by the spread of the mirror's resting current under mismatch (section Mismatch): the loop's margin at its worst crossing, and the 10 mV pulse at ff_hot, which 2 of 20 samples do not hold with the comparator drawn, against none with its schematic. 
+The crossings of the specification's ranges (ss at -40 C and 1.98 V, ss at 85 C and 1.62 V, ff at 85 C and 1.62 V, ff at -40 C at both supplies, tt at both temperature ends, passives against transistors) were run once for each block outside CI; corners.rst gives their tables. No crossing misses a row. The loop's margin is lowest at ff, -40 C and 1.98 V: 47.5 degrees on the extracted core with the other blocks from their schematics (the crossing runs), and 46.4 degrees with every block extracted (row loop_stability_cold).
 
 Mismatch
 --------
 
-.. list-table:: Mismatch, fixed seeds (signoff run signoff/medhold.toml, extracted core)
+.. list-table:: Mismatch, fixed seeds (signoff run signoff/medhold.toml, every block extracted)
    :header-rows: 1
 
    * - Row
@@ -296,23 +316,23 @@ Mismatch
      - Result
    * - pedestal_mismatch, 300 mV at ss_cold
      - 40
-     - -16.20 to 8.64 mV, mean -0.79 mV, sigma 4.73 mV
-     - 39 of 40 within 15 mV, met
+     - -8.88 to 7.47 mV, mean -0.73 mV, sigma 3.98 mV
+     - 40 of 40 within 15 mV, met
    * - small_pulse_mismatch, 10 mV at ff_hot
      - 20
-     - -11.89 to 4.96 mV, sigma 3.97 mV
-     - every sample holds, met
+     - -5.28 to 3.67 mV over the 18 that hold, sigma 3.12 mV
+     - 2 samples hold nothing, open
    * - loop_stability_mismatch, ff at -40 C and 1.98 V
      - 20
-     - 36.2 to 60.8 deg, mean 47.1 deg, sigma 5.9 deg
-     - 6 samples under 45 deg, open
+     - 30.5 to 58.3 deg, mean 46.0 deg, sigma 8.9 deg
+     - 9 samples under 45 deg, open
 
-The open row comes from the mirror ratio at rest, which rests on one M2 unit in weak inversion. Its threshold mismatch moves the ratio by tens of percent when cold, and the loop's margin goes as its square. The keep-alive sink of two units on a fourteen-unit reference, about 1.6 times the earlier current (3.4 to 3.7 nA against 2.2 to 2.4 nA, model bench), and a rise stage with eight times the pair's area lift the nominal margin there from 44.3 to 47.5 degrees and hold every small pulse. A larger keep-alive meets the row but brings the rise threshold so near rest that mismatch can put it there: corners.rst records the attempts. The comparator bench under mismatch at ss_cold (40 samples) puts the rise threshold at 2.67 times rest in the median sample and 1.50 times in the lowest, against 3.83 and 1.53 before the change. The sample outside 15 mV at ss_cold is one whose loop runs slow on the pulse's steep part; corners.rst describes it.
+The open rows come from the mirror ratio at rest, which rests on one M2 unit in weak inversion. Its threshold mismatch moves the ratio by tens of percent when cold, and the loop's margin goes as its square. The keep-alive sink of two units on a fourteen-unit reference, about 1.6 times the earlier current (3.4 to 3.7 nA against 2.2 to 2.4 nA, model bench), and a rise stage with eight times the pair's area lift the nominal margin there from 44.3 to 47.5 degrees and hold every small pulse. A larger keep-alive meets the row but brings the rise threshold so near rest that mismatch can put it there: corners.rst records the attempts. The comparator bench under mismatch at ss_cold (40 samples) puts the rise threshold at 2.67 times rest in the median sample and 1.50 times in the lowest, against 3.83 and 1.53 before the change. With every block drawn and extracted, the samples draw their mismatch from other devices in another order than with the blocks' schematics, so each sample is another channel: the 300 mV pulse at ss_cold now lies within 15 mV in all 40 samples (39 of 40 before, with the blocks other than the core from their schematics), while the 10 mV pulse at ff_hot is lost in 2 of 20 (none before). The two lost samples rest with x furthest above the comparator's rise reference, 101.4 and 93.0 mV against 60.7 to 91.2 mV in the others; corners.rst (Attempts with every block drawn) records three attempts on them. The figures of the keep-alive change in this paragraph (44.3 to 47.5 degrees, every small pulse held, the rise threshold at 2.67 and 1.50 times rest) were run on the extracted core with the other blocks from their schematics.
 
 Power
 -----
 
-The channel's transistors draw 116.9 uW at tt, worst over tracking, holding and one whole 700 mV event cycle (power bench, extracted core). The sequencer's power comes from the stock flow's routed netlist at tt (sky130_fd_sc_hd__tt_025C_1v80) and 10 MHz, with the switching activity of a gate-level Icarus run of that netlist over 10 ms of events arriving at random at 29.9 kHz (299 events, 202 holds), read into OpenROAD as a VCD with every pin annotated (flow bench, ``signoff sim signoff/medhold.toml flow``).
+The channel's transistors draw 117.3 uW at tt, worst over tracking, holding and one whole 700 mV event cycle (power bench, signoff run, every block extracted). The sequencer's power comes from the stock flow's routed netlist at tt (sky130_fd_sc_hd__tt_025C_1v80) and 10 MHz, with the switching activity of a gate-level Icarus run of that netlist over 10 ms of events arriving at random at 29.9 kHz (299 events, 202 holds), read into OpenROAD as a VCD with every pin annotated (flow bench, ``signoff sim signoff/medhold.toml flow``).
 
 .. list-table::
    :header-rows: 1
@@ -321,8 +341,8 @@ The channel's transistors draw 116.9 uW at tt, worst over tracking, holding and 
      - Power at tt
      - Run
    * - channel, transistors
-     - 116.9 uW
-     - power bench, extracted core
+     - 117.3 uW
+     - power bench, every block extracted
    * - sequencer, sequential cells
      - 14.14 uW
      - flow bench, routed netlist, VCD activity
@@ -333,15 +353,15 @@ The channel's transistors draw 116.9 uW at tt, worst over tracking, holding and 
      - 0.64 uW
      - flow bench
    * - total
-     - 145.7 uW (limit 160 uW)
+     - 146.1 uW (limit 160 uW)
      -
 
-The sequencer's power is almost all clock: the tree and the 34 flip-flops' internal clock power. With every input toggling on one clock in ten (set_power_activity -input -activity 0.1) the flow reports 48.0 uW, which would give 164.9 uW in all. That activity is far above the channel's, whose count, test and rst_n stay put and whose pk and stop change twice an event. The kit's functional cell models give the gates no delay, so glitches are not counted in the combinational part.
+The sequencer's power is almost all clock: the tree and the 34 flip-flops' internal clock power. With every input toggling on one clock in ten (set_power_activity -input -activity 0.1) the flow reports 48.0 uW, which would give 165.3 uW in all. That activity is far above the channel's, whose count, test and rst_n stay put and whose pk and stop change twice an event. The kit's functional cell models give the gates no delay, so glitches are not counted in the combinational part.
 
 Noise and false holds
 ---------------------
 
-The channel's input-referred density at 159 kHz, the peak of the shaper's noise, was 27.4 nV/sqrt(Hz) at tt, 23.6 at ss_cold and 31.0 at ff_hot (noise_ac bench, extracted core; noise.rst), and the transient noise bench found no hold, pk or rise edge in 200 us of 0.3 mV rms shaper noise, with and without the channel's own white noise, at the three corners and three crossings. Both ran on the design before the keep-alive and comparator change. On the present cells the transient noise bench was run at ff_hot only (convergence.rst): no hold, pk or rise edge, with 2 stop edges from the shaper's noise and 34 with the channel's own added; the noise_ac bench was not run again. 200 us can show no rate near one a second, so the false-hold rate is estimated from .noise by Rice's formula (model_noise bench, ``make model-runs``).
+The channel's input-referred density at 159 kHz, the peak of the shaper's noise, was 27.4 nV/sqrt(Hz) at tt, 23.6 at ss_cold and 31.0 at ff_hot (noise_ac bench, extracted core; noise.rst), and the transient noise bench found no hold, pk or rise edge in 200 us of 0.3 mV rms shaper noise, with and without the channel's own white noise, at the three corners and three crossings. Both ran on the design before the keep-alive and comparator change. On the cells of the keep-alive change, with the other blocks from their schematics, the transient noise bench was run at ff_hot only (convergence.rst): no hold, pk or rise edge, with 2 stop edges from the shaper's noise and 34 with the channel's own added; the noise_ac bench was not run again. Neither noise bench was run with every block drawn. 200 us can show no rate near one a second, so the false-hold rate is estimated from .noise by Rice's formula (model_noise bench, ``make model-runs``).
 
 The comparator watches x, whose voltage gives the current that the gate draws from the mirror. The bench takes the noise at x from .noise while the channel tracks at the baseline, the shaper's part through the loop's gain to x and the channel's own part, and turns it into mirror current with the diode's slope, which it finds from the comparator's two reference voltages at the operating point (48.3 to 53.1 mV an e-fold). A hold needs rise first, and rise must last for its persistence T, so the rate at which the current averaged over T rises through the rise threshold bounds the rate of false holds from above. Stop is crossed millions of times a second by the loop's own noise, which is why the latch is armed by rise alone.
 
@@ -375,7 +395,7 @@ The comparator watches x, whose voltage gives the current that the gate draws fr
 
 The largest shaper noise on the baseline for fewer than one false hold a second is therefore 0.23 mV rms, set by ss_cold, where the rise threshold lies closest to rest. Before the keep-alive was raised to its present 3.4 to 3.7 nA it was 0.26 mV rms (16 false holds a second at 0.3 mV rms, against 96 now); the aim of 0.3 mV rms at every corner is met at tt and ff_hot and missed at ss_cold (corners.rst, Margins against the aims). It is an estimate from .noise: ngspice's devices are silent in transient, and the noise at x, 29 to 36 mV rms of the channel's own from 1 kHz to 100 MHz, is not small against the diode's slope of 48 to 53 mV an e-fold, so the linear step from x to current is rough. The same bench gives a stop rate of 2.8 to 3.7 million a second, while the transient bench counted 0.5 million a second with the channel's own noise on the design before the change (noise.rst), so the estimate leans high.
 
-The estimate covers one path to a false hold, the one in which noise holds the mirror current above the rise threshold for the persistence and so arms the latch. It takes for granted that stop alone never arms it, although stop rises about half a million times a second in the transient noise bench with the channel's own noise. The armstop bench checks that part: a wander of the baseline raises stop 31 times with rise low, through sharp drops and through slow falls that leave x near the stop threshold, and it counts every arm set and hold (row stop_arming). It found none at tt, ss_cold and ff_hot, and the arm latch's output stayed below 0.2 mV (signoff run, extracted core). Its slow falls run at 3 mV/us, past the stop slope of 1.15 to 1.42 mV/us at every corner. A hold that the simulator makes and the circuit does not is kept out of the benches by their transient settings (convergence.rst).
+The estimate covers one path to a false hold, the one in which noise holds the mirror current above the rise threshold for the persistence and so arms the latch. It takes for granted that stop alone never arms it, although stop rises about half a million times a second in the transient noise bench with the channel's own noise. The armstop bench checks that part: a wander of the baseline raises stop 31 times with rise low, through sharp drops and through slow falls that leave x near the stop threshold, and it counts every arm set and hold (row stop_arming). It found none at tt, ss_cold and ff_hot, and the arm latch's output stayed at or below 0.42, 0.35 and 0.60 mV (signoff run, every block extracted). Its slow falls run at 3 mV/us, past the stop slope of 1.15 to 1.42 mV/us at every corner. A hold that the simulator makes and the circuit does not is kept out of the benches by their transient settings (convergence.rst).
 
 Droop
 -----
@@ -584,9 +604,13 @@ Verification
    * - Check
      - What it runs
    * - signoff/medhold.toml
-     - every row above at its corners, and the faults tests/faults/buf_miller_cap_decimal.patch (buffer_stability), tests/faults/seq_discard_window_short.patch (sequencer_bench) tests/faults/cmp_stop_sink_short.patch (stop_slope, a slip that moves a figure of the model bench through its block runs) and tests/faults/cmp_rise_copy_on_stop.patch (stop_slope, one of the rise reference's 20 nA copies wired to the stop reference)
+     - every row above at its corners, and the faults tests/faults/buf_miller_cap_small.patch (buffer_stability, the Miller capacitor drawn and netlisted at a seventh of its area), tests/faults/seq_discard_window_short.patch (sequencer_bench), tests/faults/cmp_stop_sink_short.patch (stop_slope, a slip that moves a figure of the model bench through its block runs) and tests/faults/cmp_rise_copy_on_stop.patch (stop_slope, one of the rise reference's 20 nA copies wired to the stop reference)
    * - signoff/core.toml
      - DRC, LVS and extraction of the drawn core, the row core_gm_ratio, and the layout fault tests/faults/layout_dummy_on_x.patch
+   * - signoff/buf.toml, cmp.toml, latch.toml, bias.toml
+     - DRC, LVS and extraction of each drawn block, its one row (buf_phase_margin, cmp_rise_ratio, latch_sequence, bias_ratio_error) at the three corners, and for the bias the layout fault tests/faults/bias_mirror_dummy_on_ibg.patch
+   * - signoff/channel.toml
+     - DRC, LVS and extraction of the assembled channel, signoff's check of its LEF, and the row channel_hold at the three corners
    * - make test
      - the measurement scripts' tests, the sequencer's testbench around the model, and Yosys synthesis of the sequencer
    * - make model-runs, make droop-map, make noise, make mc-cold

@@ -277,3 +277,33 @@ The loop's margin at ff, -40 C and 1.98 V, the mismatch samples there and the sm
      - false holds over-counted by the model
      - Already in the model: rise is passed on only after risenow has lasted cmp_rise_delay, which the block runs measure at each corner.
      - model bench, row model_agreement
+
+Review of the drawn channel
+---------------------------
+
+The buffer, comparator, latch and bias were drawn and the channel assembled (README, Layout). G5, left open above, was taken up with the drawing. The first CI run on the drawn channel took 35 minutes and failed on small_pulse_mismatch; D1 and D2 are what that run and the runs after it showed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G5
+     - The input selector disturbs the shaper output through its 1 kohm: the kick bench on the extracted core gave 18.1, 12.8 and 26.1 mV at tt, ss_cold and ff_hot as gate fell, and dips of 576, 443 and 645 mV as gate rose.
+     - a shaper output shared with other circuits is disturbed at every hold
+     - The pass devices are driven through two inverters of 0.42/0.5 um and the pull-down is 0.42/4 um: 4.55, 3.21 and 8.30 mV as gate falls, and dips of 160, 99 and 222 mV that are back within 1 mV in 5 ns at ff_hot (signoff run, every block extracted). Three attempts, one of them worse, are in the failure note. The dip is not a row; it stands in the pin table.
+     - row input_kick; failure note gate_selector_kick
+   * - D1
+     - With the comparator drawn, 2 of 20 samples lose the 10 mV pulse at ff_hot (20 of 20 with its schematic).
+     - lost small pulses in a share of production at hot, fast corners
+     - Open. The lost samples rest with x furthest above the rise reference; three attempts on the comparator (corners.rst, Attempts with every block drawn) either leave them lost or bring the rise threshold within 17 mV of rest at ss_cold. The row stays in signoff/pending with its figure.
+     - row small_pulse_mismatch
+   * - D2
+     - CI took 35 minutes on 8 cores with every block extracted: the channel's decks carry about 560 transistors, and the buffer's bench spent 300 s at ff_hot on a transient made stiff by its loop-gain copy's 1 F break capacitor.
+     - CI over its 30 minutes
+     - The channel's decks use the KLU solver (about a fifth faster; every row's worst figure and range in the signoff run came out as with the default solver, buffer_stability aside at 61.51 against 61.42 deg, whose deck then went back to the default solver), the buffer's deck the default solver and a 1 fF break capacitor for its transient, the comparator's sweep a 0.2 nA step, and CI runs the six block and channel configurations on two cores beside signoff/medhold.toml. The signoff run of signoff/medhold.toml then took 20.1 minutes with the others beside it (README, Results).
+     - .ci/run on a clean clone

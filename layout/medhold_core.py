@@ -99,6 +99,9 @@ class Core(Block):
     # nets kept clear of their neighbours in a channel, to keep the mirror pole high
     SPACED = {"x"}
 
+    # a p-tap ring round the whole core, as round every other block; x gains 0.08 fF in the channel
+    GUARD = True
+
     PORTS = "vdd vss vin vfb trk ka rsth hold x ibg ibk".split()
 
     AREAS = {"mim": (nm(HOLD_CAP_SIDE) + 2 * MIM_MARGIN, nm(HOLD_CAP_SIDE) + 2 * MIM_MARGIN)}
