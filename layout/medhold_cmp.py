@@ -131,19 +131,6 @@ class Comparator(Block):
             widths.append(width)
         self.AREAS = dict(self.AREAS, spacer=(max(widths) - widths[-1], 0))
 
-    def build(self):
-        super().build()
-        self.drop_double_vias()
-
-    def drop_double_vias(self):
-        # tracks of one net from two rows of a band can overlap at their riser, and the two
-        # via2 cuts would merge into one longer than the rule allows; one cut joins both
-        kept = []
-        for cut in self.shapes.boxes["via2"]:
-            if not any(cut.overlaps(other) for other in kept):
-                kept.append(cut)
-        self.shapes.boxes["via2"] = kept
-
     def draw_special(self):
         self.draw_filter_cap()
         self.draw_rd_spine()

@@ -644,10 +644,16 @@ class Block:
             self.box(layer, x0, y - height // 2, x1, y + height // 2)
         for net, (x, low, high) in self.risers.items():
             self.box("met3", x - RISER // 2, low, x + RISER // 2, high)
+            # tracks of one net from two rows of a band can overlap at their riser, and two
+            # overlapping cuts would merge into one longer than the rule allows; one cut joins both
+            cuts = []
             for track in self.tracks:
                 if track[0] == net and track[1] == "met2" and track[3] < x < track[4]:
                     y = track[2]
-                    self.box("via2", x - 100, y - 100, x + 100, y + 100)
+                    cut = db.Box(x - 100, y - 100, x + 100, y + 100)
+                    if not any(cut.overlaps(other) for other in cuts):
+                        cuts.append(cut)
+                        self.box("via2", x - 100, y - 100, x + 100, y + 100)
 
     def draw_labels(self):
         for net in self.PORTS:
