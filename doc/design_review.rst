@@ -70,7 +70,7 @@ The plan was reviewed before any circuit was drawn, by reading and hand calculat
    * - R12
      - After baseline noise leaves vout a millivolt above vin, the mirror is off and stop is high when a pulse arrives. x falls through the stop and rise thresholds within about 35 ns. If stop releases later than rise asserts, the latch arms and sets at once and holds a few millivolts.
      - wrong held value
-     - Rise sets the arm flag only while stop is low, and the armed flag reaches the set gate about 25 ns late, so that a stop still falling as rise arms cannot set the latch.
+     - Rise sets the arm flag only while stop is low, and the armed flag reaches the set gate about 30 ns late, so that a stop still falling as rise arms cannot set the latch.
      - func bench (pulse p7 arrives while vout sits 3 mV above vin after a fast baseline drop), every corner
 
 Review of the first cut
@@ -281,7 +281,7 @@ The loop's margin at ff, -40 C and 1.98 V, the mismatch samples there and the sm
 Review of the drawn channel
 ---------------------------
 
-The buffer, comparator, latch and bias were drawn and the channel assembled (README, Layout). G5, left open above, was taken up with the drawing. The first CI run on the drawn channel took 35 minutes and failed on small_pulse_mismatch; D1 and D2 are what that run and the runs after it showed.
+The buffer, comparator, latch and bias were drawn and the channel assembled (README, Layout). G5, left open above, was taken up with the drawing. The first CI run on the drawn channel took 35 minutes and failed on small_pulse_mismatch; D1 and D2 are what that run and the runs after it showed, and D3 what the stress bench on the whole extracted channel found.
 
 .. list-table::
    :header-rows: 1
@@ -307,3 +307,8 @@ The buffer, comparator, latch and bias were drawn and the channel assembled (REA
      - CI over its 30 minutes
      - The channel's decks use the KLU solver (about a fifth faster; every row's worst figure and range in the signoff run came out as with the default solver, buffer_stability aside at 61.51 against 61.42 deg, whose deck then went back to the default solver), the buffer's deck the default solver and a 1 fF break capacitor for its transient, the comparator's sweep a 0.2 nA step, and CI runs the six block and channel configurations on two cores beside signoff/medhold.toml. The signoff run of signoff/medhold.toml then took 20.1 minutes with the others beside it (README, Results).
      - .ci/run on a clean clone
+   * - D3
+     - The latch's long delay inverters drove nodes 0.66 V past the rails, 2.64 V across a device at ff_hot.
+     - devices overstressed
+     - Limited delay stages with their own load, slew pairs on ka and rsth. Open at ff_hot, 2.14 V.
+     - rows device_voltage

@@ -199,7 +199,7 @@ The real-number model (model/medhold_model.sv) takes its parameters from block r
 ## Documents
 
 - doc/datasheet.rst: the channel as a reference manual, with every row at every corner and the run that made it
-- doc/design_review.rst: the review of the plan (R1 to R12), of the first cut (F1 to F9), of the changed core (R13 to R17), of the drawn core (G2, G4, G8), of the loop's window (G1, G3, G6, G7, Z1, Z2, V1 to V9) and of the drawn channel (G5, D1, D2), with the run that covers each finding
+- doc/design_review.rst: the review of the plan (R1 to R12), of the first cut (F1 to F9), of the changed core (R13 to R17), of the drawn core (G2, G4, G8), of the loop's window (G1, G3, G6, G7, Z1, Z2, V1 to V9) and of the drawn channel (G5, D1 to D3), with the run that covers each finding
 - doc/corners.rst: the crossings of the specification's ranges, the margins against their aims, and the mismatch spreads
 - doc/noise.rst: baseline noise and the channel's own noise
 - doc/convergence.rst: the transient settings of the benches that decide a hold, and their convergence check
