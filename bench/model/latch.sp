@@ -35,7 +35,9 @@ set wr_singlescale
 set wr_vecnames
 save v(stop) v(ka) v(pk)
 option reltol=$&reltol
-tran 0.1n 250n 0 $&tmax
+* ngspice gave up one step short of 250 ns at ss_cold on the drawn latch (timestep too small),
+* so the run ends at 300 ns
+tran 0.1n 300n 0 $&tmax
 wrdata latch_set v(stop) v(ka) v(pk)
 .endc
 .end
