@@ -113,18 +113,18 @@ A first tight run at 0.4 of the step failed twice in the simulator, which is why
 On the drawn channel
 --------------------
 
-The present cells, with every block drawn and extracted, the input selector's slow drivers and the KLU solver, were checked on the benches that decide holds in CI's rows, at relscale 0.1 and stepscale 0.5:
+The present cells, with every block drawn and extracted, the latch's delay stages and slew pairs, the input selector's slow drivers and the KLU solver, were checked on the benches that decide holds in CI's rows, at relscale 0.1 and stepscale 0.5:
 
 ::
 
-   signoff sim signoff/medhold.toml func sweep armstop pileup --corner tt,ss_cold,ff_hot --samples 0 --at relscale=0.1 --at stepscale=0.5 -j 8
+   signoff sim signoff/medhold.toml func sweep armstop pileup --corner tt,ss_cold,ff_hot --samples 0 --at relscale=0.1 --at stepscale=0.5 -j 4
    signoff sim signoff/medhold.toml mc --corner ff_hot --at a1=0.01 --samples 8 --at relscale=0.1 --at stepscale=0.5 -j 8
 
-Each figure that a bench prints was compared with the same figure of the signoff run of signoff/medhold.toml on the same tree.
+Each figure that a bench prints was compared with the same figure of the signoff run of signoff/medhold.toml in CI on a clean clone of commit 58fc3ee, which carries the same cells.
 
-- func at tt and ff_hot, sweep, pileup and armstop at the three corners: every hold, pk, arm set and false set is the same. The largest change of a held value or pedestal is 0.0017 mV (sweep, ss_cold), of a row's worst figure 0.0009 mV (pedestal, ss_cold), 0.01 % of its limit, and of the arm latch's peak in armstop 0.0063 mV (0.3475 against 0.3412 mV, ss_cold).
-- mc, 10 mV at ff_hot, samples 1 to 8: sample 7 holds nothing at both settings, and the other seven hold within 0.0010 mV of their signoff figures.
-- func at ss_cold: at the tight settings ngspice printed two errors "time reversal in Icarus Shim VPI" at 71.5 us, which d_cosim reports when ngspice rejects a step that the cosimulated sequencer has already taken, and signoff counts the run as failed. The same happened at stepscale 0.45. The transient ran on to its end at 150 us; bench/post.py, run by hand on that run's waveforms, finds the same six holds at the same clock edges and its held values within 0.0018 mV of the signoff run's. That reading is outside signoff.
+- func at tt and ff_hot, sweep, pileup and armstop at the three corners: every hold, pk, arm set and false set is the same. The largest change of a held value or pedestal is 0.0022 mV (func, ff_hot, the 30 mV pulse), of a row's worst figure 0.0009 mV (pedestal, ss_cold), 0.01 % of its limit, and of the arm latch's peak in armstop 0.0018 mV (0.1385 against 0.1403 mV, tt).
+- mc, 10 mV at ff_hot, samples 1 to 8: sample 7 holds nothing at both settings, and the other seven hold within 0.0026 mV of their signoff figures.
+- func at ss_cold: at the tight settings ngspice printed two errors "time reversal in Icarus Shim VPI" at 71.5 us, which d_cosim reports when ngspice rejects a step that the cosimulated sequencer has already taken, and signoff counts the run as failed. The same happened on the cells before the latch's change, also at stepscale 0.45. The transient ran on to its end at 150 us; bench/post.py, run by hand on that run's waveforms, finds the same six holds and its held values within 0.0009 mV of the signoff run's. That reading is outside signoff.
 
 Not run again on the present cells: power, droop, the model bench, the noise bench and the 300 mV mc at ss_cold, which section Results covers on the earlier cells, and the kick bench, whose settings (reltol 1e-4, steps of at most 2 ns) are fixed in its deck and were not tightened.
 

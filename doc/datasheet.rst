@@ -20,7 +20,7 @@ medhold captures the peak of positive 2 us semigaussian (CR-RC^4) shaper pulses 
 Pins
 ----
 
-The channel is drawn as one macro, medhold, 217.6 by 140.3 um (layout/medhold.py, LEF by Magic in build/lef/medhold.lef). Its pins are met2, on the left edge (vdd, vss, gate, reset, pk, stop, ibias) and the right edge (vout, vin). Loads are the imaginary part of each pin's current at 1 MHz on the whole extracted channel (``signoff sim signoff/channel.toml pins --corner tt,ss_cold,ff_hot``). The disturbance of vin is from the kick bench in the signoff run of signoff/medhold.toml, every block extracted (row input_kick), and its duration from that run's ff_hot folder run again with vin written out. The buffer's drive is from the buf bench (``signoff sim signoff/medhold.toml buf``, extracted buffer).
+The channel is drawn as one macro, medhold, 222.8 by 140.3 um (layout/medhold.py, LEF by Magic in build/lef/medhold.lef). Its pins are met2, on the left edge (vdd, vss, gate, reset, pk, stop, ibias) and the right edge (vout, vin). Loads are the imaginary part of each pin's current at 1 MHz on the whole extracted channel (``signoff sim signoff/channel.toml pins --corner tt,ss_cold,ff_hot``). The disturbance of vin is from the kick bench in the signoff run of signoff/medhold.toml, every block extracted (row input_kick), and its duration from that run's ff_hot folder run again with vin written out. The buffer's drive is from the buf bench (``signoff sim signoff/medhold.toml buf``, extracted buffer).
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +36,7 @@ The channel is drawn as one macro, medhold, 217.6 by 140.3 um (layout/medhold.py
    * - vin
      - in
      - shaper output, 0.5 V baseline, pulses up to 1.2 V, driven through the shaper's output resistance (1 kohm in every testbench)
-     - 277, 345 and 274 fF at tt, ss_cold and ff_hot while tracking; 25 fF while holding. As gate falls the input selector kicks vin by at most 4.6, 3.2 and 8.3 mV (limit 20 mV), back within 1 mV in 3 ns at ff_hot; as gate rises it dips vin by up to 160, 99 and 222 mV, back within 1 mV in 5 ns at ff_hot. A shaper output shared with other circuits sees both.
+     - 277, 345 and 274 fF at tt, ss_cold and ff_hot while tracking; 25 fF while holding. As gate falls the input selector kicks vin by at most 4.5, 3.3 and 8.3 mV (limit 20 mV), back within 1 mV in 3 ns at ff_hot; as gate rises it dips vin by up to 157, 98 and 222 mV, back within 1 mV in 5 ns at ff_hot. A shaper output shared with other circuits sees both.
    * - vout
      - out
      - held value for the ADC, 0.5 to 1.2 V
@@ -48,11 +48,11 @@ The channel is drawn as one macro, medhold, 217.6 by 140.3 um (layout/medhold.py
    * - gate
      - in
      - 1.8 V CMOS from the sequencer through a kit buffer cell
-     - 41 fF; high tracks, low holds
+     - 38 to 39 fF; high tracks, low holds
    * - reset
      - in
      - 1.8 V CMOS from the sequencer through a kit buffer cell
-     - 63 fF
+     - 54 fF
    * - pk
      - out
      - 1.8 V CMOS
@@ -127,7 +127,7 @@ hold rises on the third clock edge after pk. The dead time of one event is 14 us
 Performance
 -----------
 
-The rows below are the specification's and the project's own, as signoff/medhold.toml holds them. Unless noted they come from ``signoff run signoff/medhold.toml``, in which every block (medhold_core, medhold_buf, medhold_cmp, medhold_latch and medhold_bias) is simulated from its extracted layout (Magic, capacitance only), without the wiring between the blocks, and the kit's buffer cells at the logic boundary from the kit's netlists. signoff/channel.toml simulates the whole extracted channel in its row channel_hold (-2.22, -0.81 and -0.41 mV at tt, ss_cold and ff_hot, signoff run signoff/channel.toml). The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). The model rows run the real-number model on parameters that the same run measures on those netlists, and the sequencer rows run Icarus and the stock OpenROAD flow.
+The rows below are the specification's and the project's own, as signoff/medhold.toml holds them. Unless noted they come from ``signoff run signoff/medhold.toml``, in which every block (medhold_core, medhold_buf, medhold_cmp, medhold_latch and medhold_bias) is simulated from its extracted layout (Magic, capacitance only), without the wiring between the blocks, and the kit's buffer cells at the logic boundary from the kit's netlists. signoff/channel.toml simulates the whole extracted channel in its rows channel_hold (-2.26, -0.82 and -0.55 mV at tt, ss_cold and ff_hot, signoff run signoff/channel.toml) and device_voltage (section Device voltages). The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). The model rows run the real-number model on parameters that the same run measures on those netlists, and the sequencer rows run Icarus and the stock OpenROAD flow.
 
 .. list-table:: Rows (signoff run signoff/medhold.toml, every block extracted)
    :header-rows: 1
@@ -141,36 +141,36 @@ The rows below are the specification's and the project's own, as signoff/medhold
      - Bench
    * - function_tt, held minus peak, worst
      - ±8 mV
-     - -2.25 mV
+     - -2.29 mV
      - 
      - 
      - extracted
      - func
    * - function, held minus peak, worst
      - ±8 mV
-     - -2.25 mV
+     - -2.29 mV
      - -5.54 mV
      - -2.20 mV
      - extracted
      - func
    * - pedestal, 10 to 700 mV, worst
      - ±8 mV
-     - -2.40 mV
+     - -2.41 mV
      - -5.56 mV
-     - -2.16 mV
+     - -2.17 mV
      - extracted
      - sweep
    * - inl, endpoint fit
      - ±3.5 mV
-     - -1.45 mV
-     - 3.07 mV
-     - 0.38 mV
+     - -1.39 mV
+     - 3.11 mV
+     - 0.44 mV
      - extracted
      - sweep
    * - pedestal_mismatch, share within 15 mV
      - at least 0.95
      - 
-     - 1.0 (40 of 40, -8.88 to 7.47 mV)
+     - 1.0 (40 of 40, -8.66 to 7.54 mV)
      - 
      - extracted
      - mc
@@ -211,9 +211,9 @@ The rows below are the specification's and the project's own, as signoff/medhold
      - buf
    * - model_agreement, model's held value minus the transistors', 300 mV
      - ±2 mV
-     - -0.91 mV
      - -0.89 mV
-     - -0.86 mV
+     - -0.88 mV
+     - -0.84 mV
      - model and extracted
      - model
    * - arm_slope, hold node's slope at which rise arms
@@ -260,9 +260,9 @@ The rows below are the specification's and the project's own, as signoff/medhold
      - armstop
    * - input_kick, shaper output disturbed as gate falls, worst of 0.5, 0.85, 1.2 V
      - 20 mV
-     - 4.55 mV
-     - 3.21 mV
-     - 8.30 mV
+     - 4.46 mV
+     - 3.30 mV
+     - 8.33 mV
      - extracted
      - kick
    * - loop_stability_cold (ff, -40 C, 1.98 V)
@@ -276,19 +276,19 @@ The rows below are the specification's and the project's own, as signoff/medhold
      - at least 45 deg
      - 
      - 
-     - worst 30.5 deg, 9 below, open
+     - worst 31.9 deg, 8 below, open
      - extracted
      - loop
    * - small_pulse_mismatch (10 mV, 20 samples)
      - ±15 mV
      - 
      - 
-     - 18 of 20 hold, -5.28 to 3.67 mV, open
+     - 18 of 20 hold, -5.66 to 3.36 mV, open
      - extracted
      - mc
    * - pedestal_typical_stretch
      - ±3 mV
-     - -2.40 mV
+     - -2.41 mV
      - 
      - 
      - extracted
@@ -301,7 +301,7 @@ The rows below are the specification's and the project's own, as signoff/medhold
      - extracted
      - droop
 
-Every row of the specification is met at every corner on the extracted blocks. The droop row's 10 us window resolves about 1 uV/us, so its figures say only that droop lies well below that (section Droop). Every bench whose latch decides a hold runs at reltol 1e-4 with steps of at most 5 ns (convergence.rst). The rows stop_arming, loop_stability_cold and input_kick, of the project's own, are met. Two rows of the project's own stay open with their figures in signoff/pending, both set by the spread of the mirror's resting current under mismatch (section Mismatch): the loop's margin at its worst crossing, and the 10 mV pulse at ff_hot, which 2 of 20 samples do not hold with the comparator drawn, against none with its schematic. 
+Every row of the specification is met at every corner on the extracted blocks. The droop row's 10 us window resolves about 1 uV/us, so its figures say only that droop lies well below that (section Droop). Every bench whose latch decides a hold runs at reltol 1e-4 with steps of at most 5 ns (convergence.rst). The rows stop_arming, loop_stability_cold and input_kick, of the project's own, are met. Two rows of the project's own stay open with their figures in signoff/pending, both set by the spread of the mirror's resting current under mismatch (section Mismatch): the loop's margin at its worst crossing, and the 10 mV pulse at ff_hot, which 2 of 20 samples do not hold with the comparator drawn, against none with its schematic. A third, device_voltage_ff_hot in signoff/channel.toml, is open as well (section Device voltages).
 The crossings of the specification's ranges (ss at -40 C and 1.98 V, ss at 85 C and 1.62 V, ff at 85 C and 1.62 V, ff at -40 C at both supplies, tt at both temperature ends, passives against transistors) were run once for each block outside CI; corners.rst gives their tables. No crossing misses a row. The loop's margin is lowest at ff, -40 C and 1.98 V: 47.5 degrees on the extracted core with the other blocks from their schematics (the crossing runs), and 46.4 degrees with every block extracted (row loop_stability_cold).
 
 Mismatch
@@ -316,18 +316,39 @@ Mismatch
      - Result
    * - pedestal_mismatch, 300 mV at ss_cold
      - 40
-     - -8.88 to 7.47 mV, mean -0.73 mV, sigma 3.98 mV
+     - -8.66 to 7.54 mV, mean -0.79 mV, sigma 4.00 mV
      - 40 of 40 within 15 mV, met
    * - small_pulse_mismatch, 10 mV at ff_hot
      - 20
-     - -5.28 to 3.67 mV over the 18 that hold, sigma 3.12 mV
+     - -5.66 to 3.36 mV over the 18 that hold, sigma 3.12 mV
      - 2 samples hold nothing, open
    * - loop_stability_mismatch, ff at -40 C and 1.98 V
      - 20
-     - 30.5 to 58.3 deg, mean 46.0 deg, sigma 8.9 deg
-     - 9 samples under 45 deg, open
+     - 31.9 to 58.1 deg, mean 46.4 deg, sigma 8.9 deg
+     - 8 samples under 45 deg, open
 
-The open rows come from the mirror ratio at rest, which rests on one M2 unit in weak inversion. Its threshold mismatch moves the ratio by tens of percent when cold, and the loop's margin goes as its square. The keep-alive sink of two units on a fourteen-unit reference, about 1.6 times the earlier current (3.4 to 3.7 nA against 2.2 to 2.4 nA, model bench), and a rise stage with eight times the pair's area lift the nominal margin there from 44.3 to 47.5 degrees and hold every small pulse. A larger keep-alive meets the row but brings the rise threshold so near rest that mismatch can put it there: corners.rst records the attempts. The comparator bench under mismatch at ss_cold (40 samples) puts the rise threshold at 2.67 times rest in the median sample and 1.50 times in the lowest, against 3.83 and 1.53 before the change. With every block drawn and extracted, the samples draw their mismatch from other devices in another order than with the blocks' schematics, so each sample is another channel: the 300 mV pulse at ss_cold now lies within 15 mV in all 40 samples (39 of 40 before, with the blocks other than the core from their schematics), while the 10 mV pulse at ff_hot is lost in 2 of 20 (none before). The two lost samples rest with x furthest above the comparator's rise reference, 101.4 and 93.0 mV against 60.7 to 91.2 mV in the others; corners.rst (Attempts with every block drawn) records three attempts on them. The figures of the keep-alive change in this paragraph (44.3 to 47.5 degrees, every small pulse held, the rise threshold at 2.67 and 1.50 times rest) were run on the extracted core with the other blocks from their schematics.
+The open rows come from the mirror ratio at rest, which rests on one M2 unit in weak inversion. Its threshold mismatch moves the ratio by tens of percent when cold, and the loop's margin goes as its square. The keep-alive sink of two units on a fourteen-unit reference, about 1.6 times the earlier current (3.4 to 3.7 nA against 2.2 to 2.4 nA, model bench), and a rise stage with eight times the pair's area lift the nominal margin there from 44.3 to 47.5 degrees and hold every small pulse. A larger keep-alive meets the row but brings the rise threshold so near rest that mismatch can put it there: corners.rst records the attempts. The comparator bench under mismatch at ss_cold (40 samples) puts the rise threshold at 2.67 times rest in the median sample and 1.50 times in the lowest, against 3.83 and 1.53 before the change. With every block drawn and extracted, the samples draw their mismatch from other devices in another order than with the blocks' schematics, so each sample is another channel: the 300 mV pulse at ss_cold now lies within 15 mV in all 40 samples (39 of 40 before, with the blocks other than the core from their schematics), while the 10 mV pulse at ff_hot is lost in 2 of 20 (none before). The two lost samples, 7 and 20, rested with x furthest above the comparator's rise reference in the run that corners.rst records (Attempts with every block drawn), 101.4 and 93.0 mV against 60.7 to 91.2 mV in the others, and corners.rst records three attempts on them. The same two samples are lost in the present run. The figures of the keep-alive change in this paragraph (44.3 to 47.5 degrees, every small pulse held, the rise threshold at 2.67 and 1.50 times rest) were run on the extracted core with the other blocks from their schematics.
+
+Device voltages
+---------------
+
+The channel uses 1.8 V devices only, so no transistor may see more than the top of the supply range, 1.98 V, across any two of its terminals. The stress bench (bench/stress.sp) runs one event cycle on the whole extracted channel with the sequencer co-simulated: CLEAR, SETTLE, a 700 mV pulse through 1 kohm, the hold and the next CLEAR and SETTLE, with gate and reset from the kit's buf_2 and pk and stop loaded by buf_1. bench/stress.py flattens the channel's netlist and takes the largest |Vgs|, |Vgd|, |Vds| and |Vgb| of each transistor over every time point.
+
+.. list-table:: Largest voltage across a transistor (signoff run signoff/channel.toml, whole extracted channel)
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - device_voltage, device_voltage_ff_hot
+     - 1.98 V
+     - 1.96 V
+     - 1.86 V
+     - 2.14 V, open
+
+At tt and ss_cold the largest voltages come from the latch's stack nodes and logic outputs, which fast edges take past a rail by up to 0.16 V at tt and 0.24 V at ss_cold (pkb as reset rises), within the 0.18 and 0.36 V that the lower supplies leave. At ff_hot the supply is itself 1.98 V, so the row allows no node past a rail, and 148 of the 561 transistors exceed it, 20 of them by more than 70 mV (failure note latch_delay_overstress, which also gives the three attempts). The arm delay and the reset window are current-limited stages with gate capacitors of their own, and ka and rsth leave the latch through always-on slew pairs, so that no switched long channel and no fast ka or rsth edge drives a node far past a rail.
 
 Power
 -----
@@ -395,7 +416,7 @@ The comparator watches x, whose voltage gives the current that the gate draws fr
 
 The largest shaper noise on the baseline for fewer than one false hold a second is therefore 0.23 mV rms, set by ss_cold, where the rise threshold lies closest to rest. Before the keep-alive was raised to its present 3.4 to 3.7 nA it was 0.26 mV rms (16 false holds a second at 0.3 mV rms, against 96 now); the aim of 0.3 mV rms at every corner is met at tt and ff_hot and missed at ss_cold (corners.rst, Margins against the aims). It is an estimate from .noise: ngspice's devices are silent in transient, and the noise at x, 29 to 36 mV rms of the channel's own from 1 kHz to 100 MHz, is not small against the diode's slope of 48 to 53 mV an e-fold, so the linear step from x to current is rough. The same bench gives a stop rate of 2.8 to 3.7 million a second, while the transient bench counted 0.5 million a second with the channel's own noise on the design before the change (noise.rst), so the estimate leans high.
 
-The estimate covers one path to a false hold, the one in which noise holds the mirror current above the rise threshold for the persistence and so arms the latch. It takes for granted that stop alone never arms it, although stop rises about half a million times a second in the transient noise bench with the channel's own noise. The armstop bench checks that part: a wander of the baseline raises stop 31 times with rise low, through sharp drops and through slow falls that leave x near the stop threshold, and it counts every arm set and hold (row stop_arming). It found none at tt, ss_cold and ff_hot, and the arm latch's output stayed at or below 0.42, 0.35 and 0.60 mV (signoff run, every block extracted). Its slow falls run at 3 mV/us, past the stop slope of 1.15 to 1.42 mV/us at every corner. A hold that the simulator makes and the circuit does not is kept out of the benches by their transient settings (convergence.rst).
+The estimate covers one path to a false hold, the one in which noise holds the mirror current above the rise threshold for the persistence and so arms the latch. It takes for granted that stop alone never arms it, although stop rises about half a million times a second in the transient noise bench with the channel's own noise. The armstop bench checks that part: a wander of the baseline raises stop 31 times with rise low, through sharp drops and through slow falls that leave x near the stop threshold, and it counts every arm set and hold (row stop_arming). It found none at tt, ss_cold and ff_hot, and the arm latch's output stayed at or below 0.14, 0.12 and 0.28 mV (signoff run, every block extracted). Its slow falls run at 3 mV/us, past the stop slope of 1.15 to 1.43 mV/us at every corner. A hold that the simulator makes and the circuit does not is kept out of the benches by their transient settings (convergence.rst).
 
 Droop
 -----
@@ -470,7 +491,7 @@ Model
 
 model/medhold_model.sv steps the loop 50 times a clock period, half a step off the clock's edges. The gate's current is Gm(v) (vsel - vout - Vos(v)) clipped between 0 and Imax, with vsel = vin while gate is high and 0 otherwise. The mirror's output against its input is a table on log scales, zero while ka is low. The hold node integrates that output less Ik while ka is high, plus the leakage at the held level, over Ch, and is cleared while reset is high and gate low. vout follows the hold node plus the buffer's offset with a first-order lag. Rise follows the mirror current above its threshold after the persistence, stop follows it below its threshold after the stop delay, the arm flag and the peak latch follow the latch cell's logic with its delay, and the hold node steps by the charge step when ka falls. The model has no parameter of its own. The model bench (bench/model.py) runs seven block decks in bench/model/ at the corner that signoff gives, through its header and netlist, and bench/model_params.py writes the parameter file.
 
-.. list-table:: Model parameters from block runs, and the agreement (model bench, extracted core and block schematics)
+.. list-table:: Model parameters from block runs, and the agreement (signoff run signoff/medhold.toml, every block extracted)
    :header-rows: 1
 
    * - Quantity
@@ -502,51 +523,51 @@ model/medhold_model.sv steps the loop 50 times a clock period, half a step off t
      - 3.38 nA
      - 3.73 nA
    * - Ch with the buffer's input
-     - 2.061 pF
-     - 2.306 pF
-     - 1.829 pF
+     - 2.072 pF
+     - 2.317 pF
+     - 1.839 pF
    * - leakage at 0.5 and 1.2 V
-     - 0.000525, -0.000553 pA
+     - 0.000524, -0.000551 pA
      - 8.15e-05, -3.47e-06 pA
      - -0.15, -0.172 pA
    * - buffer offset over 0.5 to 1.2 V
-     - 0.21 to 1.50 mV
-     - 0.33 to 1.53 mV
-     - 0.10 to 1.83 mV
+     - 0.48 to 2.59 mV
+     - 0.42 to 1.76 mV
+     - 0.54 to 4.49 mV
    * - buffer time constant
-     - 15.5 ns
-     - 18.3 ns
+     - 15.7 ns
+     - 18.6 ns
      - 13.9 ns
    * - rise threshold, delay
-     - 100.0 nA, 478 ns
-     - 87.1 nA, 566 ns
-     - 107.1 nA, 436 ns
+     - 100.6 nA, 577 ns
+     - 87.4 nA, 717 ns
+     - 108.6 nA, 529 ns
    * - stop threshold, delay
-     - 8.14 nA, 220 ns
-     - 7.16 nA, 268 ns
-     - 9.30 nA, 186 ns
+     - 8.10 nA, 280 ns
+     - 7.20 nA, 324 ns
+     - 8.93 nA, 252 ns
    * - latch delay, stop to ka
-     - 0.50 ns
-     - 0.71 ns
-     - 0.32 ns
+     - 1.97 ns
+     - 2.84 ns
+     - 1.55 ns
    * - charge step when ka falls
-     - -0.070 mV
-     - 0.031 mV
-     - -0.211 mV
+     - -0.088 mV
+     - 0.033 mV
+     - -0.314 mV
    * - arm slope, stop slope (rows arm_slope, stop_slope)
-     - 3.48, 1.30 mV/us
+     - 3.49, 1.30 mV/us
      - 2.22, 1.15 mV/us
-     - 4.81, 1.42 mV/us
+     - 4.88, 1.43 mV/us
    * - model's held value, transistors' held value, 300 mV pulse
-     - 796.96, 797.80 mV
-     - 798.35, 799.21 mV
-     - 798.89, 799.64 mV
+     - 796.82, 797.71 mV
+     - 798.26, 799.15 mV
+     - 798.63, 799.46 mV
    * - difference (row model_agreement)
+     - -0.89 mV
+     - -0.88 mV
      - -0.84 mV
-     - -0.85 mV
-     - -0.76 mV
 
-The model's records below (``make model-runs``) ran on the block runs of the design before the keep-alive and comparator change, and only model_noise was run again (section Noise and false holds). They run on the same block runs at each corner. The linearity run holds one pulse every 25 us at 70 amplitudes from 10 to 700 mV. The spectrum run takes 4 ms of pulses arriving at random at 30 kHz (seed 7), half of them a 450 mV line, a fifth a 120 mV line and the rest spread evenly from 20 to 300 mV, on 0.3 mV rms of CR-RC^4 shaper noise, and sorts each hold by the pulses that may own it. A hold shared by two pulses is a pile-up, and the pulses that find the channel busy are lost, so 57 to 58 percent of the pulses give a hold of their own at 30 kHz. Every run completed at every corner. Against the sweep of the transistors (signoff run at the earlier settings of reltol 1e-3 and 20 ns steps, extracted core), the model's pedestal lies within 0.9 mV at tt and 0.75 mV at ff_hot over the ten amplitudes of the sweep, and within 2.2 mV at ss_cold, where at 700 mV the transistors hold -5.27 mV and the model -3.11 mV. There the gate runs close to its largest current on the pulse's steepest part, and the model's clipped straight line is kinder than the gate's large-signal curve, which the block runs measure only at rest and at +0.3 V. The model's row is held at 300 mV, where it agrees within 0.75 mV at every corner.
+The model's records below (``make model-runs``) ran on the block runs of the design before the keep-alive and comparator change, and only model_noise was run again (section Noise and false holds). They run on the same block runs at each corner. The linearity run holds one pulse every 25 us at 70 amplitudes from 10 to 700 mV. The spectrum run takes 4 ms of pulses arriving at random at 30 kHz (seed 7), half of them a 450 mV line, a fifth a 120 mV line and the rest spread evenly from 20 to 300 mV, on 0.3 mV rms of CR-RC^4 shaper noise, and sorts each hold by the pulses that may own it. A hold shared by two pulses is a pile-up, and the pulses that find the channel busy are lost, so 57 to 58 percent of the pulses give a hold of their own at 30 kHz. Every run completed at every corner. Against the sweep of the transistors (signoff run at the earlier settings of reltol 1e-3 and 20 ns steps, extracted core), the model's pedestal lies within 0.9 mV at tt and 0.75 mV at ff_hot over the ten amplitudes of the sweep, and within 2.2 mV at ss_cold, where at 700 mV the transistors hold -5.27 mV and the model -3.11 mV. There the gate runs close to its largest current on the pulse's steepest part, and the model's clipped straight line is kinder than the gate's large-signal curve, which the block runs measure only at rest and at +0.3 V. The model's row is held at 300 mV, where it agrees within 0.89 mV at every corner.
 
 .. list-table:: Model records (model_linearity and model_spectrum benches)
    :header-rows: 1
@@ -610,7 +631,7 @@ Verification
    * - signoff/buf.toml, cmp.toml, latch.toml, bias.toml
      - DRC, LVS and extraction of each drawn block, its one row (buf_phase_margin, cmp_rise_ratio, latch_sequence, bias_ratio_error) at the three corners, and for the bias the layout fault tests/faults/bias_mirror_dummy_on_ibg.patch
    * - signoff/channel.toml
-     - DRC, LVS and extraction of the assembled channel, signoff's check of its LEF, and the row channel_hold at the three corners
+     - DRC, LVS and extraction of the assembled channel, signoff's check of its LEF, the row channel_hold at the three corners, and the rows device_voltage (tt, ss_cold) and device_voltage_ff_hot
    * - make test
      - the measurement scripts' tests, the sequencer's testbench around the model, and Yosys synthesis of the sequencer
    * - make model-runs, make droop-map, make noise, make mc-cold

@@ -13,4 +13,4 @@ At ff_hot the supply is 1.98 V, so the row device_voltage_ff_hot allows no node 
 #. xiset's inputs exchanged, so that rise drives the device at vss: 2.143 V. The stack node's dip only moved from stop's edge to rise's.
 #. An always-on pair and gate capacitors of 1.3/2 um on the latch's stop and rise inputs: 2.146 V, with 156 transistors over the limit against 148. The filtered nodes were kicked through their wiring by the reset edges. Left out.
 
-After the second attempt, which landed, 148 of the channel's 561 transistors exceed 1.98 V at ff_hot, 20 of them by more than 50 mV. The largest excursions are the latch's NAND stack nodes (xiwin -0.16 V as the window closes, xiset -0.15 V), the logic outputs' overshoot on their inputs' edges (armfall 0.12 V, armsetg 0.09 V), kmid (0.10 V while it floats between xkl turning off and xka turning on), the comparator's stop output (-0.05 V) and the core's selector drivers (trkd -0.07 V). Each is a fast edge coupled through a gate's capacitance into a node held by a device that is turning off. Slower edges shrink it but cannot make it zero, so the row stays in signoff/pending with its best figure, 2.143 V.
+After the second attempt, which landed, 148 of the channel's 561 transistors exceed 1.98 V at ff_hot, 20 of them by more than 70 mV. The largest excursions are the latch's NAND stack nodes (xiwin -0.16 V as the window closes, xiset -0.15 V), the logic outputs' overshoot on their inputs' edges (armfall 0.12 V, armsetg 0.09 V), kmid (0.10 V while it floats between xkl turning off and xka turning on), the comparator's stop output (-0.05 V) and the core's selector drivers (trkd -0.07 V). Each is a fast edge coupled through a gate's capacitance into a node held by a device that is turning off. Slower edges shrink it but cannot make it zero, so the row stays in signoff/pending with its best figure, 2.143 V.
