@@ -126,6 +126,8 @@ Each figure that a bench prints was compared with the same figure of the signoff
 - mc, 10 mV at ff_hot, samples 1 to 8: sample 7 holds nothing at both settings, and the other seven hold within 0.0026 mV of their signoff figures.
 - func at ss_cold: at the tight settings ngspice printed two errors "time reversal in Icarus Shim VPI" at 71.5 us, which d_cosim reports when ngspice rejects a step that the cosimulated sequencer has already taken, and signoff counts the run as failed. The same happened on the cells before the latch's change, also at stepscale 0.45. The transient ran on to its end at 150 us; bench/post.py, run by hand on that run's waveforms, finds the same six holds and its held values within 0.0009 mV of the signoff run's. That reading is outside signoff.
 
+The stress bench (signoff/channel.toml, rows device_voltage) was run again from the folders of that CI run's channel configuration with reltol 1e-5 and steps of at most 2.5 ns in place of its own 1e-4 and 5 ns, and measured by bench/stress.py as in signoff. Each run held and reset as at its own settings. The largest voltage rose by about 2 mV at each corner, to 1.9655, 1.8640 and 2.1450 V against 1.9633, 1.8620 and 2.1426 V at tt, ss_cold and ff_hot, because the finer steps resolve the overshoot peaks a little better, so device_voltage stays met and device_voltage_ff_hot open.
+
 Not run again on the present cells: power, droop, the model bench, the noise bench and the 300 mV mc at ss_cold, which section Results covers on the earlier cells, and the kick bench, whose settings (reltol 1e-4, steps of at most 2 ns) are fixed in its deck and were not tightened.
 
 Against the old settings
