@@ -269,7 +269,7 @@ The rows below are the specification's and the project's own, as signoff/medhold
      - at least 45 deg
      - 
      - 
-     - 46.4 deg
+     - 46.4 deg, on the extracted blocks without the wiring between them
      - extracted
      - loop
    * - loop_stability_mismatch (same crossing, 20 samples)
@@ -301,8 +301,8 @@ The rows below are the specification's and the project's own, as signoff/medhold
      - extracted
      - droop
 
-Every row of the specification is met at every corner on the extracted blocks. The droop row's 10 us window resolves about 1 uV/us, so its figures say only that droop lies well below that (section Droop). Every bench whose latch decides a hold runs at reltol 1e-4 with steps of at most 5 ns (convergence.rst). The rows stop_arming, loop_stability_cold and input_kick, of the project's own, are met. Two rows of the project's own stay open with their figures in signoff/pending, both set by the spread of the mirror's resting current under mismatch (section Mismatch): the loop's margin at its worst crossing, and the 10 mV pulse at ff_hot, which 2 of 20 samples do not hold with the comparator drawn, against none with its schematic. A third, device_voltage_ff_hot in signoff/channel.toml, is open as well (section Device voltages).
-The crossings of the specification's ranges (ss at -40 C and 1.98 V, ss at 85 C and 1.62 V, ff at 85 C and 1.62 V, ff at -40 C at both supplies, tt at both temperature ends, passives against transistors) were run once for each block outside CI; corners.rst gives their tables. No crossing misses a row. The loop's margin is lowest at ff, -40 C and 1.98 V: 47.5 degrees on the extracted core with the other blocks from their schematics (the crossing runs), and 46.4 degrees with every block extracted (row loop_stability_cold).
+Every row of the specification is met at every corner on the extracted blocks. The droop row's 10 us window resolves about 1 uV/us, so its figures say only that droop lies well below that (section Droop). Every bench whose latch decides a hold runs at reltol 1e-4 with steps of at most 5 ns (convergence.rst). The rows stop_arming and input_kick, of the project's own, are met, and loop_stability_cold on the extracted blocks without the wiring between them. Two rows of the project's own stay open with their figures in signoff/pending, both set by the spread of the mirror's resting current under mismatch (section Mismatch): the loop's margin at its worst crossing, and the 10 mV pulse at ff_hot, which 2 of 20 samples do not hold with the comparator drawn, against none with its schematic. A third, device_voltage_ff_hot in signoff/channel.toml, is open as well (section Device voltages).
+The crossings of the specification's ranges (ss at -40 C and 1.98 V, ss at 85 C and 1.62 V, ff at 85 C and 1.62 V, ff at -40 C at both supplies, tt at both temperature ends, passives against transistors) were run once for each block outside CI; corners.rst gives their tables. No crossing misses a row, except the loop's margin at ff, -40 C and 1.98 V on the whole extracted channel, which fails its 45 deg row (43.7 degrees, row loop_stability_cold_channel of signoff/channel.toml). The loop's margin is lowest at that crossing: 47.5 degrees on the extracted core with the other blocks from their schematics (the crossing runs), and 46.4 degrees on the extracted blocks without the wiring between them (row loop_stability_cold).
 
 Mismatch
 --------
