@@ -693,3 +693,39 @@ Attempts 18 to 20 were run on copies of those run folders with the comparator's 
      - 16.9 and 42.4 mV
 
 Attempt 20 meets the row at ff_hot, but at ss_cold it brings the rise threshold within 16.9 mV of rest in one sample of 40, where the landed cells keep 37.3 mV, and the false-hold estimate at ss_cold already misses its aim with the landed threshold (datasheet, section Noise and false holds). The channel's own noise at x is 29 to 36 mV rms, so such a sample would arm on noise. It was not landed. small_pulse_mismatch stays open in signoff/pending with the landed figure. Both mismatch rows need the resting current's spread cut, or the rise threshold referred to the channel's own resting current, as the section above says.
+
+Attempts on the channel's wiring
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The row loop_stability_cold_channel of signoff/channel.toml runs bench/loop_channel.py on the whole extracted channel at ff, -40 C and 1.98 V. On the channel as first assembled, with x on one straight met2 wire at the height of the two x tracks, it gave 43.67, 47.08 and 49.00 degrees at 0.5, 0.85 and 1.2 V (``signoff sim signoff/channel.toml loop --corner ff_hot --at temp=-40``). The same deck on the extracted blocks wired as cells/medhold.spice, without the wiring between them, gave 46.30 degrees at 0.5 V.
+
+The loss was found at 0.5 V in copies of that run's deck, run by hand. The channel's transistors with the blocks' capacitances in place of the channel's gave 46.31 degrees, so the whole loss lies in the wiring's capacitance. With the channel's capacitances put back for the pairs of one net at a time, those of x alone gave 43.66 degrees, and those of every other net left the margin within 0.25 degrees of 46.31. Of the pairs of x, that to kmid alone gave 44.05 degrees: 0.235 fF in the channel and none in the core alone, where the straight wire crossed the met1 strap of the keep-alive switch's middle node between the core's edge and the start of its x track. kmid follows hold through the switch, so the coupling feeds x forward to hold, at about 1 degree for every 0.1 fF. x's 0.34 fF more to ka cost 0.2 degrees, and 0.26 fF more to vss 0.17 degrees.
+
+The mend is one change, x taken off the tracks' height and over the straps on met4; its variants were run the same way at 0.5 V before the landed one went through the signoff run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - x between the comparator and the core
+     - Margin at 0.5 V
+     - x's capacitance beyond the blocks'
+   * - straight met2 at the tracks' height (as first assembled)
+     - 43.67 deg
+     - 1.66 fF, 0.235 fF of it to kmid
+   * - met4 0.4 um wide over the mirror row's top ring, met3 drops in the gap and at the core's track
+     - 44.97 deg
+     - 2.55 fF more to the rails; kmid none above 0.005 fF
+   * - met4 0.4 um wide at the tracks' height, via stacks in the gap and at the core's track
+     - 45.15 deg
+     - 1.96 fF, 0.04 fF of it to kmid
+   * - the same, 0.3 um wide
+     - 45.21 deg
+     - not read
+   * - met4 0.3 um wide, 0.8 um above the tracks' height, via stack in the gap
+     - 45.22 deg
+     - 2.10 fF, 0.024 fF of it to kmid
+   * - the same, the via stack on the end of the comparator's x track (landed)
+     - 45.23, 48.52 and 50.35 deg at 0.5, 0.85 and 1.2 V (signoff run signoff/channel.toml)
+     - 2.08 fF, 0.024 fF of it to kmid
+
+What the landed wire still costs, 1.1 degrees below the blocks' 46.3, is x's added capacitance to the rails (0.50 fF to vdd, 0.92 fF to vss), ka (0.33 fF), ibg and rsth. Any wire from the comparator to the core's x track crosses the straps and risers of xkl, xrl and xpx05, which stand in the mirror row between the core's edge and its first x column; a wire much shorter than this one needs that row reordered in the core, which was not attempted. The change touches only layout/medhold.py, so signoff/medhold.toml, which runs on the leaf blocks, is not moved by it, loop_stability_mismatch and small_pulse_mismatch included.

@@ -127,7 +127,7 @@ hold rises on the third clock edge after pk. The dead time of one event is 14 us
 Performance
 -----------
 
-The rows below are the specification's and the project's own, as signoff/medhold.toml holds them. Unless noted they come from ``signoff run signoff/medhold.toml``, in which every block (medhold_core, medhold_buf, medhold_cmp, medhold_latch and medhold_bias) is simulated from its extracted layout (Magic, capacitance only), without the wiring between the blocks, and the kit's buffer cells at the logic boundary from the kit's netlists. signoff/channel.toml simulates the whole extracted channel in its rows channel_hold (-2.26, -0.82 and -0.55 mV at tt, ss_cold and ff_hot, signoff run signoff/channel.toml) and device_voltage (section Device voltages). The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). The model rows run the real-number model on parameters that the same run measures on those netlists, and the sequencer rows run Icarus and the stock OpenROAD flow.
+The rows below are the specification's and the project's own, as signoff/medhold.toml holds them. Unless noted they come from ``signoff run signoff/medhold.toml``, in which every block (medhold_core, medhold_buf, medhold_cmp, medhold_latch and medhold_bias) is simulated from its extracted layout (Magic, capacitance only), without the wiring between the blocks, and the kit's buffer cells at the logic boundary from the kit's netlists. signoff/channel.toml simulates the whole extracted channel in its rows channel_hold (-2.31, -0.86 and -0.60 mV at tt, ss_cold and ff_hot, signoff run signoff/channel.toml), device_voltage (section Device voltages) and loop_stability_cold_channel (45.2 degrees at ff, -40 C and 1.98 V, the worst of 0.5, 0.85 and 1.2 V). The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). The model rows run the real-number model on parameters that the same run measures on those netlists, and the sequencer rows run Icarus and the stock OpenROAD flow.
 
 .. list-table:: Rows (signoff run signoff/medhold.toml, every block extracted)
    :header-rows: 1
@@ -301,8 +301,8 @@ The rows below are the specification's and the project's own, as signoff/medhold
      - extracted
      - droop
 
-Every row of the specification is met at every corner on the extracted blocks. The droop row's 10 us window resolves about 1 uV/us, so its figures say only that droop lies well below that (section Droop). Every bench whose latch decides a hold runs at reltol 1e-4 with steps of at most 5 ns (convergence.rst). The rows stop_arming and input_kick, of the project's own, are met, and loop_stability_cold on the extracted blocks without the wiring between them. Two rows of the project's own stay open with their figures in signoff/pending, both set by the spread of the mirror's resting current under mismatch (section Mismatch): the loop's margin at its worst crossing, and the 10 mV pulse at ff_hot, which 2 of 20 samples do not hold with the comparator drawn, against none with its schematic. A third, device_voltage_ff_hot in signoff/channel.toml, is open as well (section Device voltages).
-The crossings of the specification's ranges (ss at -40 C and 1.98 V, ss at 85 C and 1.62 V, ff at 85 C and 1.62 V, ff at -40 C at both supplies, tt at both temperature ends, passives against transistors) were run once for each block outside CI; corners.rst gives their tables. No crossing misses a row, except the loop's margin at ff, -40 C and 1.98 V on the whole extracted channel, which fails its 45 deg row (43.7 degrees, row loop_stability_cold_channel of signoff/channel.toml). The loop's margin is lowest at that crossing: 47.5 degrees on the extracted core with the other blocks from their schematics (the crossing runs), and 46.4 degrees on the extracted blocks without the wiring between them (row loop_stability_cold).
+Every row of the specification is met at every corner on the extracted blocks. The droop row's 10 us window resolves about 1 uV/us, so its figures say only that droop lies well below that (section Droop). Every bench whose latch decides a hold runs at reltol 1e-4 with steps of at most 5 ns (convergence.rst). The rows stop_arming and input_kick, of the project's own, are met, loop_stability_cold on the extracted blocks without the wiring between them, and loop_stability_cold_channel of signoff/channel.toml on the whole extracted channel. Two rows of the project's own stay open with their figures in signoff/pending, both set by the spread of the mirror's resting current under mismatch (section Mismatch): the loop's margin at its worst crossing, and the 10 mV pulse at ff_hot, which 2 of 20 samples do not hold with the comparator drawn, against none with its schematic. A third, device_voltage_ff_hot in signoff/channel.toml, is open as well (section Device voltages).
+The crossings of the specification's ranges (ss at -40 C and 1.98 V, ss at 85 C and 1.62 V, ff at 85 C and 1.62 V, ff at -40 C at both supplies, tt at both temperature ends, passives against transistors) were run once for each block outside CI; corners.rst gives their tables. No crossing misses a row. The loop's margin is lowest at ff, -40 C and 1.98 V: 47.5 degrees on the extracted core with the other blocks from their schematics (the crossing runs), 46.4 degrees on the extracted blocks without the wiring between them (row loop_stability_cold), and 45.2, 48.5 and 50.4 degrees at 0.5, 0.85 and 1.2 V on the whole extracted channel (row loop_stability_cold_channel, signoff run signoff/channel.toml).
 
 Mismatch
 --------
@@ -631,7 +631,7 @@ Verification
    * - signoff/buf.toml, cmp.toml, latch.toml, bias.toml
      - DRC, LVS and extraction of each drawn block, its one row (buf_phase_margin, cmp_rise_ratio, latch_sequence, bias_ratio_error) at the three corners, and for the bias the layout fault tests/faults/bias_mirror_dummy_on_ibg.patch
    * - signoff/channel.toml
-     - DRC, LVS and extraction of the assembled channel, signoff's check of its LEF, the row channel_hold at the three corners, and the rows device_voltage (tt, ss_cold) and device_voltage_ff_hot
+     - DRC, LVS and extraction of the assembled channel, signoff's check of its LEF, the row channel_hold at the three corners, the rows device_voltage (tt, ss_cold) and device_voltage_ff_hot, and the row loop_stability_cold_channel (ff_hot at -40 C)
    * - make test
      - the measurement scripts' tests, the sequencer's testbench around the model, and Yosys synthesis of the sequencer
    * - make model-runs, make droop-map, make noise, make mc-cold

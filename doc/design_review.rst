@@ -312,3 +312,8 @@ The buffer, comparator, latch and bias were drawn and the channel assembled (REA
      - devices overstressed
      - Limited delay stages with their own load, slew pairs on ka and rsth. Open at ff_hot, 2.14 V.
      - rows device_voltage
+   * - D4
+     - The channel's x wire crossed kmid's strap: 43.7 deg at ff, -40 C, 1.98 V.
+     - loop margin under its row
+     - x on met4 between its tracks' ends: 45.2 deg.
+     - row loop_stability_cold_channel

@@ -30,6 +30,8 @@ TRACK_SPACE = 600
 PAD = 400
 MET3_PAD = 700
 CUT = 200
+# x's met4, at the layer's minimum width
+X_MET4 = 300
 
 # tracks of the channel above the blocks, bottom to top, with the side of the pin
 # that the track carries out of the channel
@@ -235,10 +237,18 @@ class Channel:
     def route(self):
         reach = {net: [] for net, _, _ in TRACKS}
 
-        # x, short and on met2 from the comparator's edge to the core's x track
-        y, _, x1, height = self.track("medhold_cmp", "x")
-        y_core, x0_core, _, _ = self.track("medhold_core", "x")
-        self.wire("met2", "x", x1 - 300, y - height // 2, x0_core + 300, y + height // 2)
+        # x on met4 from a via on the end of the comparator's x track to one on the start of
+        # the core's: at the tracks' height met2 would cross the keep-alive switch's kmid
+        # strap, and kmid follows hold; 0.8 um up keeps met4 clear of the kmid riser's top
+        y, _, x1, _ = self.track("medhold_cmp", "x")
+        _, x0_core, _, _ = self.track("medhold_core", "x")
+        ends = (x1 - PAD // 2, x0_core + PAD // 2)
+        y_x = y + 800
+        for xv in ends:
+            self.via("met2", "x", xv, y)
+            self.vline("met3", "x", xv, y, y_x)
+            self.via("met3", "x", xv, y_x)
+        self.hline("met4", "x", y_x, *ends, X_MET4)
 
         # latch to core on met4, below the comparator's own met4
         dy = self.offsets["medhold_cmp"][1]

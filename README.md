@@ -66,16 +66,15 @@ The figures below are from `signoff run signoff/medhold.toml` on the tree that c
 
 The schematic rows come from `signoff sim signoff/medhold.toml sweep --corner tt,ss_cold,ff_hot --schematic --samples 0` and `signoff sim signoff/medhold.toml loop --corner tt,ff_hot --schematic --samples 0` on this tree, the latter also at -40 C. With every block from its schematic the loop bench found no operating point at some levels, and those levels give no figure: 0.6, 0.7 and 1.0 V at tt, 0.8 V at ff_hot, and 0.9 and 1.0 V at tt and -40 C. The worst of the levels that ran is given. At ss_cold it found none on the tree before the latch's delay stages either, where ngspice had not finished its transient operating point after 16 minutes, so ss_cold was not run again. On the extracted blocks every one of these runs completes. The schematic rows are records, not rows of the specification.
 
-Every row of the specification is met at every corner on the extracted blocks. The droop bench's 10 us window resolves about 1 uV/us, so its figures say only that droop is well below that. stop_arming and input_kick, rows of the project's own, are met, loop_stability_cold on the extracted blocks without the wiring between them, and device_voltage in signoff/channel.toml at tt and ss_cold. Four rows of the project's own are not, and signoff/pending carries them with their figures and reasons:
+Every row of the specification is met at every corner on the extracted blocks. The droop bench's 10 us window resolves about 1 uV/us, so its figures say only that droop is well below that. stop_arming and input_kick, rows of the project's own, are met, loop_stability_cold on the extracted blocks without the wiring between them, and in signoff/channel.toml device_voltage at tt and ss_cold and loop_stability_cold_channel on the whole extracted channel. Three rows of the project's own are not, and signoff/pending carries them with their figures and reasons:
 
 - loop_stability_mismatch: the mirror ratio at rest rests on a single M2 unit whose mismatch moves the loop's margin as its square, and a keep-alive large enough to cover that spread brings the comparator's rise threshold close enough to rest that mismatch can put it there (doc/corners.rst, attempts 11 to 17). With every block drawn the worst sample gives 31.9 degrees, against 36.2 with the comparator from its schematic in an earlier run.
 - small_pulse_mismatch: with the comparator drawn, 2 of 20 samples hold nothing, where the schematic comparator held 20 of 20. In the run that doc/corners.rst records, the resting level of x lay 60.7 to 101.4 mV above the rise reference over the 20 samples, and the two samples that fail, 7 and 20, rested at 101.4 and 93.0 mV. The same two samples fail in the present run. That is the same spread of the resting current. A rise reference of fourteen units holds 20 of 20 but brings the threshold within 16.9 mV of rest at ss_cold (doc/corners.rst, Attempts with every block drawn, attempts 18 to 20).
 - device_voltage_ff_hot (signoff/channel.toml): 2.14 V across a transistor of the whole extracted channel over a 700 mV event cycle at ff_hot, where the supply itself is 1.98 V, so the row allows no node past a rail at all. 148 of the 561 transistors exceed 1.98 V there, by the overshoot of logic outputs and of the latch's stack nodes on fast edges. Three attempts are in doc/failures/latch_delay_overstress.rst, and the same bench gives 1.96 and 1.86 V at tt and ss_cold.
-- loop_stability_cold_channel (signoff/channel.toml): 43.7 deg at 0.5 V on the whole extracted channel at ff, -40 C and 1.98 V, against 46.3 deg on the extracted blocks without the wiring between them (`signoff sim signoff/channel.toml loop --corner ff_hot --at temp=-40`).
 
 With its sequencer (28.8 uW from the flow, at the switching of a gate-level run) the channel draws 146.1 uW at tt. doc/datasheet.rst gives every figure with its run, the model's records, noise, droop against level and temperature, and overload, and doc/corners.rst the crossings of the specification's ranges and the margins against the aims.
 
-Each block's own configuration signed off (SIGNOFF PASS, `signoff run signoff/NAME.toml` on this tree), and the channel's gave SIGNOFF OPEN, with device_voltage_ff_hot its one item on the pending list. The row loop_stability_cold_channel was added after that run, and its figure is from `signoff sim signoff/channel.toml loop --corner ff_hot --at temp=-40`. Each row below is given at the three corners on the block's extracted layout:
+Each block's own configuration signed off (SIGNOFF PASS, `signoff run signoff/NAME.toml` on this tree), and the channel's gave SIGNOFF OPEN, with device_voltage_ff_hot its one item on the pending list. Each row below is given at the three corners on the block's extracted layout:
 
 | configuration | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|---|
@@ -84,9 +83,9 @@ Each block's own configuration signed off (SIGNOFF PASS, `signoff run signoff/NA
 | cmp | cmp_rise_ratio, rise threshold over the resting mirror current | at least 1.5 | 3.14 | 2.62 | 3.56 | cmp_block |
 | latch | latch_sequence, errors in the set, hold, ka, rsth and reset sequence | 0 | 0 | 0 | 0 | latch |
 | bias | bias_ratio_error, largest output error against its ratio, each into a load like its own | at most 25 % | 14.8 % | 8.5 % | 18.3 % | bias |
-| channel | channel_hold, 300 mV pulse on the whole extracted channel | ±8 mV | -2.26 mV | -0.82 mV | -0.55 mV | channel |
+| channel | channel_hold, 300 mV pulse on the whole extracted channel | ±8 mV | -2.31 mV | -0.86 mV | -0.60 mV | channel |
 | channel | device_voltage and device_voltage_ff_hot, largest voltage across a transistor over a 700 mV event cycle | at most 1.98 V | 1.96 V | 1.86 V | 2.14 V, open | stress |
-| channel | loop_stability_cold_channel, hold-loop phase margin at ff, -40 C, 1.98 V, worst of 0.5, 0.85 and 1.2 V | at least 45 deg | | | 43.7 deg, open | loop |
+| channel | loop_stability_cold_channel, hold-loop phase margin at ff, -40 C, 1.98 V, worst of 0.5, 0.85 and 1.2 V | at least 45 deg | | | 45.2 deg | loop |
 
 The bias row's limit of 25 % was set after the block missed the 5 % first written for it. Its errors come from the outputs' drain voltages in the channel, on the schematic and the extracted netlist alike, and the channel's currents were designed and measured with them (doc/failures/bias_ratio_drain_voltage.rst). The limit records what the block does, not a requirement derived from the channel.
 
@@ -129,7 +128,7 @@ Every block, the core included, stands inside a p-tap guard ring tied to its vss
 | medhold_cmp | 47.7 by 74.8 um | 402 fF | cmp.toml, cmp_rise_ratio | |
 | medhold_latch | 40.1 by 75.3 um | 398 fF | latch.toml, latch_sequence | |
 | medhold_bias | 119.6 by 16.9 um | 168 fF | bias.toml, bias_ratio_error | an end dummy of the NMOS mirror drawn as an eleventh ibg unit |
-| medhold | 222.8 by 140.3 um, 31260 um2 | 2376 fF | channel.toml, channel_hold, device_voltage | |
+| medhold | 222.8 by 140.3 um, 31260 um2 | 2377 fF | channel.toml, channel_hold, device_voltage, loop_stability_cold_channel | |
 
 Sizes and wiring are the figures of each configuration's signoff run on this tree. Each block's configuration (kind analog) checks the drawn block alone: no error in the kit's KLayout deck or in Magic's full rules, an LVS match against the block's schematic, and its one row at tt, ss_cold and ff_hot (table under Results). Three of signoff/medhold.toml's four faults patch a drawn block's schematic and layout script alike, so that the patched layout still matches its schematic and a row must catch the fault: the buffer's Miller capacitor at a seventh of its area (caught by buffer_stability), the comparator's stop sink cut to one unit, and one of its rise reference copies wired to the stop reference (both caught by stop_slope).
 
@@ -149,15 +148,15 @@ Wiring capacitance from Magic (extracted netlists of the signoff run of signoff/
 |---|---|---|---|---|
 | x | core | 7.87 fF | 5.54 fF to vdd | 0.68 fF to ibg |
 | x | comparator | 3.97 fF | | |
-| x | whole channel | 13.50 fF | | |
+| x | whole channel | 13.92 fF | | |
 | hold | core | 10.19 fF | 7.72 fF to vss | 0.76 fF to ibk |
 | hold | whole channel | 30.94 fF, of which 17.19 fF in the buffer | | |
 
-x and hold couple by 0.23 fF in the core. The loop loses about 1 deg of phase margin for every 2 fF on x, and about 0.5 deg for every 0.1 fF between x and hold. The channel's own x wire, from the comparator's edge across the core's guard ring to its x track, adds 1.66 fF to the 11.84 fF of the two blocks. On the whole extracted channel the loop keeps 43.7 deg at ff, -40 C and 1.98 V and 0.5 V, against 46.3 deg on the extracted blocks without the wiring between them (row loop_stability_cold_channel, open).
+x and hold couple by 0.23 fF in the core. The loop loses about 1 deg of phase margin for every 2 fF on x, and about 0.5 deg for every 0.1 fF between x and hold. A coupling between x and kmid, the keep-alive switch's middle node, costs about 1 deg for every 0.1 fF, since kmid follows hold through the switch. The channel's own x wire adds 2.08 fF to the 11.84 fF of the two blocks, 0.02 fF of it to kmid. On the whole extracted channel the loop keeps 45.2 deg at ff, -40 C, 1.98 V and 0.5 V, against 46.3 deg on the extracted blocks without the wiring between them (row loop_stability_cold_channel; doc/corners.rst, Attempts on the channel's wiring).
 
 ### The channel
 
-layout/medhold.py assembles medhold from the five block scripts and draws the wiring between them. The core stands at the origin, the comparator to its left with its x input at the height of the core's x track, so that x crosses the 1 um gap between them on one straight met2 wire, and the latch to the comparator's left. The buffer stands to the core's right with its input riser level with the core's hold spine, and hold runs to it on met4. ka and rsth run from the latch to the core on met4 below the comparator's own met4, away from x. A band of met2 tracks above the blocks carries vdd and vss (1.2 um buses), ibc, gate, reset, pk, stop, rise, ibias, ibb, vout and vin, and the bias block sits above that band with its ibg output over the core's ibg riser. In the extracted channel x couples 0.82 fF to ka (0.48 fF of it inside the core) and 0.06 fF to rsth, and hold 0.11 and 0.09 fF to them; ka falls as a hold starts, when the latch pulls x to vdd in any case. gate, reset, pk and stop couple to neither x nor hold in the extraction.
+layout/medhold.py assembles medhold from the five block scripts and draws the wiring between them. The core stands at the origin, the comparator to its left with its x input at the height of the core's x track, and the latch to the comparator's left. x runs on one minimum-width met4 wire, 0.8 um above the tracks' height, from a via stack on the end of the comparator's x track to one on the start of the core's, over the keep-alive and reset switches' straps and risers that stand between the core's edge and its x track. The buffer stands to the core's right with its input riser level with the core's hold spine, and hold runs to it on met4. ka and rsth run from the latch to the core on met4 below the comparator's own met4, away from x. A band of met2 tracks above the blocks carries vdd and vss (1.2 um buses), ibc, gate, reset, pk, stop, rise, ibias, ibb, vout and vin, and the bias block sits above that band with its ibg output over the core's ibg riser. In the extracted channel x couples 0.81 fF to ka (0.48 fF of it inside the core), 0.09 fF to rsth and 0.02 fF to kmid, and hold 0.11 and 0.09 fF to ka and rsth; ka falls as a hold starts, when the latch pulls x to vdd in any case. gate, reset, pk and stop couple to neither x nor hold in the extraction.
 
 signoff/channel.toml checks the assembly: no DRC error, an LVS match against cells/medhold.spice, extraction, signoff's LEF check on the abstract that Magic writes from the GDS (`make lef`, layout/lef.tcl, build/lef/medhold.lef), the row channel_hold, a 300 mV pulse held within 8 mV on the whole extracted channel, at the three corners, and the rows device_voltage (tt, ss_cold) and device_voltage_ff_hot, the largest voltage across any two terminals of any transistor of the whole extracted channel over a 700 mV event cycle with the sequencer co-simulated, at most 1.98 V (bench/stress.sp, measured by bench/stress.py), and the row loop_stability_cold_channel, the hold loop's phase margin at ff, -40 C and 1.98 V over 0.5, 0.85 and 1.2 V, at least 45 deg (bench/loop_channel.py, which opens the loop in a copy of the extracted netlist: the gate pair's feedback gates take a port of their own, driven from vout through an AC source in series, and vout keeps its wiring).
 
