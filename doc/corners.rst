@@ -728,4 +728,4 @@ The mend is one change, x taken off the tracks' height and over the straps on me
      - 45.23, 48.52 and 50.35 deg at 0.5, 0.85 and 1.2 V (signoff run signoff/channel.toml)
      - 2.08 fF, 0.024 fF of it to kmid
 
-What the landed wire still costs, 1.1 degrees below the blocks' 46.3, is x's added capacitance to the rails (0.50 fF to vdd, 0.92 fF to vss), ka (0.33 fF), ibg and rsth. Any wire from the comparator to the core's x track crosses the straps and risers of xkl, xrl and xpx05, which stand in the mirror row between the core's edge and its first x column; a wire much shorter than this one needs that row reordered in the core, which was not attempted. The change touches only layout/medhold.py, so signoff/medhold.toml, which runs on the leaf blocks, is not moved by it, loop_stability_mismatch and small_pulse_mismatch included.
+What the landed wire still costs, 1.1 degrees below the blocks' 46.3, is x's added capacitance to the rails (0.50 fF to vdd, 0.92 fF to vss), ka (0.33 fF), ibg and rsth. Any wire from the comparator to the core's x track crosses the straps and risers of xkl, xrl and xpx05, which stand in the mirror row between the core's edge and its first x column; a wire much shorter than this one needs that row reordered in the core, which was not attempted. The change touches only layout/medhold.py, so signoff/medhold.toml, which runs on the leaf blocks, is not moved by it, loop_stability_mismatch and small_pulse_mismatch included: in the CI run of f699ed9 its worst sample gave 31.92 degrees and 18 of 20 samples held the 10 mV pulse, and every row's figure came out as in the CI run of 58fc3ee.

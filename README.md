@@ -89,7 +89,7 @@ Each block's own configuration signed off (SIGNOFF PASS, `signoff run signoff/NA
 
 The bias row's limit of 25 % was set after the block missed the 5 % first written for it. Its errors come from the outputs' drain voltages in the channel, on the schematic and the extracted netlist alike, and the channel's currents were designed and measured with them (doc/failures/bias_ratio_drain_voltage.rst). The limit records what the block does, not a requirement derived from the channel.
 
-The signoff run of signoff/medhold.toml took 18.8 minutes on 8 cores, of which the table rows took 16.7 minutes and the four faults 2.1 minutes, while the six block and channel configurations ran beside it on two cores and finished in 6.7 minutes. Each bench's time below is summed over its runs in that signoff run, from the times of each run folder's first and last file, with eight runs and the block configurations' two sharing the 8 cores. ngspice runs on one thread, so for a deck it is close to CPU time. The model bench runs two block decks at a time, and the flow runs OpenROAD, so their figures are elapsed time.
+In the CI run of commit 58fc3ee the signoff run of signoff/medhold.toml took 18.8 minutes on 8 cores, of which the table rows took 16.7 minutes and the four faults 2.1 minutes (20.9, 18.6 and 2.3 minutes in that of f699ed9), while the six block and channel configurations ran beside it on two cores and finished in 6.7 minutes. Each bench's time below is summed over its runs in that signoff run, from the times of each run folder's first and last file, with eight runs and the block configurations' two sharing the 8 cores. ngspice runs on one thread, so for a deck it is close to CPU time. The model bench runs two block decks at a time, and the flow runs OpenROAD, so their figures are elapsed time.
 
 | bench | runs | minutes |
 |---|---|---|
@@ -197,7 +197,7 @@ The real-number model (model/medhold_model.sv) takes its parameters from block r
 
 `make convergence` runs every bench whose latch decides a hold at its own transient settings and at a tenth of reltol with half the step, for doc/convergence.rst, and `make mc-cold` runs the mc bench under mismatch at ff, -40 C and 1.98 V at 10, 300 and 700 mV, for doc/corners.rst.
 
-`make signoff` runs every check at every corner on every configuration (signoff/medhold.toml, and core, buf, cmp, latch, bias and channel, each signoff/NAME.toml) one after another. CI (.ci/run) runs the block and channel configurations on two cores beside signoff/medhold.toml. .ci/run on a clean clone of commit 58fc3ee with an empty HOME took 20.7 minutes on 8 cores, tests included (exit 0, pytest 144 passed, sequencer bench 0 failures), and the Results tables give that run's figures. `make noise` runs the two noise benches. bench/crossings.toml adds the crossings of the specification's ranges as corners for single runs outside CI (`signoff sim bench/crossings.toml BENCH --corner NAME --samples 0`). Decks are in bench/, and `signoff sim signoff/medhold.toml BENCH --corner tt` runs one of them.
+`make signoff` runs every check at every corner on every configuration (signoff/medhold.toml, and core, buf, cmp, latch, bias and channel, each signoff/NAME.toml) one after another. CI (.ci/run) runs the block and channel configurations on two cores beside signoff/medhold.toml. .ci/run on a clean clone of commit f699ed9 with an empty HOME took 22.6 minutes on 8 cores, tests included (exit 0, pytest 164 passed, sequencer bench 0 failures), and the Results tables give that run's figures. `make noise` runs the two noise benches. bench/crossings.toml adds the crossings of the specification's ranges as corners for single runs outside CI (`signoff sim bench/crossings.toml BENCH --corner NAME --samples 0`). Decks are in bench/, and `signoff sim signoff/medhold.toml BENCH --corner tt` runs one of them.
 
 ## Documents
 
