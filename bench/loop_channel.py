@@ -9,7 +9,6 @@ feedback devices of cells/medhold_gate.spice. bench/loop_channel/loop.sp then dr
 from vout through an AC source in series and prints the phase margin at each input level.
 """
 
-import os
 import re
 import subprocess
 import sys
@@ -143,18 +142,11 @@ def figures(log, levels):
     return rows, min(row["pm_deg"] for _, row in rows)
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise MeasureError(f"{name} is not set")
-    return value
-
-
 def main():
     try:
-        folder = Path(environment("SIGNOFF_DIR")).resolve()
-        netlist = Path(environment("SIGNOFF_NETLIST"))
-        header = environment("SIGNOFF_HEADER")
+        folder = Path(model.environment("SIGNOFF_DIR")).resolve()
+        netlist = Path(model.environment("SIGNOFF_NETLIST"))
+        header = model.environment("SIGNOFF_HEADER")
         for path in (netlist, GATE_SCHEMATIC, DECK):
             if not path.is_file():
                 raise MeasureError(f"{path}: no such file")
