@@ -126,7 +126,7 @@ Each figure that a bench prints was compared with the same figure of the signoff
 - mc, 10 mV at ff_hot, samples 1 to 8: sample 7 holds nothing at both settings, and the other seven hold within 0.0026 mV of their signoff figures.
 - func at ss_cold: at the tight settings ngspice printed two errors "time reversal in Icarus Shim VPI" at 71.5 us, which d_cosim reports when ngspice rejects a step that the cosimulated sequencer has already taken, and signoff counts the run as failed. The same happened on the cells before the latch's change, also at stepscale 0.45. The transient ran on to its end at 150 us; bench/post.py, run by hand on that run's waveforms, finds the same six holds and its held values within 0.0009 mV of the signoff run's. That reading is outside signoff.
 
-The stress bench (signoff/channel.toml, rows device_voltage) was run again from the folders of that CI run's channel configuration with reltol 1e-5 and steps of at most 2.5 ns in place of its own 1e-4 and 5 ns, and measured by bench/stress.py as in signoff. Each run held and reset as at its own settings. The largest voltage rose by about 2 mV at each corner, to 1.9655, 1.8640 and 2.1450 V against 1.9633, 1.8620 and 2.1426 V at tt, ss_cold and ff_hot, because the finer steps resolve the overshoot peaks a little better, so device_voltage stays met and device_voltage_ff_hot open.
+The channel bench (row channel_hold) and the stress bench (rows device_voltage) of signoff/channel.toml were run again from the folders of the channel configuration in the CI run of commit 15e09bb, which draws x on met4 between the comparator and the core, with reltol 1e-5 and steps of at most 2.5 ns in place of their own 1e-4 and 5 ns, with signoff's start-up file, and the stress runs measured by bench/stress.py as in signoff. Each channel run held its 300 mV pulse and set pk as at its own settings, within -2.3086, -0.8650 and -0.5953 mV against -2.3086, -0.8645 and -0.5983 mV at tt, ss_cold and ff_hot, a change of 0.04 % of the 8 mV limit at most. Each stress run held and reset as at its own settings. The largest voltage rose by about 2 mV at each corner, to 1.9655, 1.8640 and 2.1450 V against 1.9633, 1.8620 and 2.1426 V, because the finer steps resolve the overshoot peaks a little better, so device_voltage stays met and device_voltage_ff_hot open. The loop bench of that configuration is an AC analysis and decides nothing.
 
 Not run again on the present cells: power, droop, the model bench, the noise bench and the 300 mV mc at ss_cold, which section Results covers on the earlier cells, and the kick bench, whose settings (reltol 1e-4, steps of at most 2 ns) are fixed in its deck and were not tightened.
 

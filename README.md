@@ -197,7 +197,7 @@ The real-number model (model/medhold_model.sv) takes its parameters from block r
 
 `make convergence` runs every bench whose latch decides a hold at its own transient settings and at a tenth of reltol with half the step, for doc/convergence.rst, and `make mc-cold` runs the mc bench under mismatch at ff, -40 C and 1.98 V at 10, 300 and 700 mV, for doc/corners.rst.
 
-`make signoff` runs every check at every corner on every configuration (signoff/medhold.toml, and core, buf, cmp, latch, bias and channel, each signoff/NAME.toml) one after another. CI (.ci/run) runs the block and channel configurations on two cores beside signoff/medhold.toml. .ci/run on a clean clone of commit f699ed9 with an empty HOME took 22.6 minutes on 8 cores, tests included (exit 0, pytest 164 passed, sequencer bench 0 failures), and the Results tables give that run's figures. `make noise` runs the two noise benches. bench/crossings.toml adds the crossings of the specification's ranges as corners for single runs outside CI (`signoff sim bench/crossings.toml BENCH --corner NAME --samples 0`). Decks are in bench/, and `signoff sim signoff/medhold.toml BENCH --corner tt` runs one of them.
+`make signoff` runs every check at every corner on every configuration (signoff/medhold.toml, and core, buf, cmp, latch, bias and channel, each signoff/NAME.toml) one after another. CI (.ci/run) runs the block and channel configurations on two cores beside signoff/medhold.toml. .ci/run on a clean clone of commit 15e09bb with an empty HOME took 20.9 minutes on 8 cores, tests included (exit 0, pytest 164 passed, sequencer bench 0 failures), and the Results tables give that run's figures. `make noise` runs the two noise benches. bench/crossings.toml adds the crossings of the specification's ranges as corners for single runs outside CI (`signoff sim bench/crossings.toml BENCH --corner NAME --samples 0`). Decks are in bench/, and `signoff sim signoff/medhold.toml BENCH --corner tt` runs one of them.
 
 ## Documents
 
